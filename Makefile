@@ -1,0 +1,37 @@
+COSIM_DIR := build/cosim
+COSIM_LIB := $(COSIM_DIR)/mootrim_cal_cosim.so
+RTL       := rtl/mootrim_cal_cosim.sv rtl/mootrim_cal.sv
+CONFIG    := signoff/mootrim.toml
+CORNER    ?= tt_27C_1v80
+
+.PHONY: all sim test pytest signoff sweep clean
+
+all: $(COSIM_LIB)
+
+# vlnggen names its output after a .v source and builds in the current
+# directory, so the .sv build comes out as ".so" and is renamed. ngspice exits
+# 0 when Verilator fails, so the output file is checked instead.
+# --x-initial-edge lets a reset that is low from time 0 act in Verilator.
+$(COSIM_LIB): $(RTL)
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_DIR)
+	cd $(COSIM_DIR) && ngspice vlnggen -- --top-module mootrim_cal_cosim \
+		--x-initial-edge --build-jobs 2 $(abspath $(RTL)) < /dev/null > vlnggen.log 2>&1
+	test -f $(COSIM_DIR)/.so || { cat $(COSIM_DIR)/vlnggen.log; exit 1; }
+	mv $(COSIM_DIR)/.so $@
+
+# MAIN JOB
+sim: all
+	signoff sim $(CONFIG) whole --corner $(CORNER)
+
+# TESTS
+test: pytest signoff
+
+pytest: all
+	python3 -m pytest -q tests
+
+signoff: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,91 @@
+mootrim DAC step into the three lines
+
+* SUPPLIES AND REFERENCE
+vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
+vhi hi 0 {vdd}
+iref vdd iref 20u
+
+* CLOCK AND LAUNCHES
+* One measurement every 8 periods of 2 ns: the long replica is launched at t0,
+* the short one at t1, both fall at t3 and the code is written at t4.
+vclock clock_source 0 pulse(0 {vdd} 0.5n 50p 50p 0.95n 2n)
+rclock clock_source clock 100
+vlong long_source 0 pulse(0 {vdd} 0 50p 50p 5.95n 16n)
+rlong long_source long_in 100
+vshort short_source 0 pulse(0 {vdd} 2n 50p 50p 3.95n 16n)
+rshort short_source short_in 100
+
+* DAC CODE 32, 48 AT 24 NS, 40 AT 72 NS
+vdac3 dac3_source 0 pwl(0 0 72n 0 72.1n {vdd})
+vdac4 dac4_source 0 pwl(0 0 24n 0 24.1n {vdd} 72n {vdd} 72.1n 0)
+vdac5 dac5_source 0 {vdd}
+rdac3 dac3_source dac3 1k
+rdac4 dac4_source dac4 1k
+rdac5 dac5_source dac5 1k
+
+* DAC AND LINES
+xdac iref 0 0 0 dac3 dac4 dac5 0 imain ilong ishort vdd 0 mootrim_dac
+xmain clock main_out 0 0 0 0 0 0 hi 0 0 0 imain vdd vddb 0 mootrim_line
+xlong long_in long_out hi hi hi hi hi hi hi hi 0 0 ilong vdd vddb 0 mootrim_line
+xshort short_in short_out 0 0 0 0 0 0 0 0 0 0 ishort vdd vddb 0 mootrim_line
+cmain main_out 0 10f
+clong long_out 0 10f
+cshort short_out 0 10f
+
+.control
+set num_threads=1
+save v(long_in) v(long_out) v(short_in) v(short_out)
+op
+let half_v = v(vdd)/2
+set half = $&half_v
+tran 10p 128n
+
+* DELAY PER LAUNCH
+let long_delay = vector(8)
+let short_delay = vector(8)
+let m = 0
+while m < 8
+  let start = 16e-9*m - 0.1e-9
+  let start_short = start + 2e-9
+  if m = 0
+    let start = 0
+  end
+  set start = $&start
+  set start_short = $&start_short
+  meas tran long_launch trig v(long_in) val=$half rise=1 td=$start targ v(long_out) val=$half rise=1 td=$start
+  meas tran short_launch trig v(short_in) val=$half rise=1 td=$start_short targ v(short_out) val=$half rise=1 td=$start_short
+  let long_delay[m] = long_launch
+  let short_delay[m] = short_launch
+  let m = m + 1
+end
+print long_delay short_delay
+
+* RESIDUAL IN CODES
+* Launch 0 sees the discharged bottom plates, so launch 1 is the settled
+* value for code 32; launches 4 and 7 are those for 48 and 40.
+let long_per_code = (long_delay[4] - long_delay[7])/8
+let short_per_code = (short_delay[4] - short_delay[7])/8
+let difference = long_delay - short_delay
+let difference_per_code = (difference[4] - difference[7])/8
+let residual_long_48 = (long_delay[2] - long_delay[4])/long_per_code
+let residual_long_40 = (long_delay[5] - long_delay[7])/long_per_code
+let residual_short_48 = (short_delay[2] - short_delay[4])/short_per_code
+let residual_short_40 = (short_delay[5] - short_delay[7])/short_per_code
+let residual_48 = (difference[2] - difference[4])/difference_per_code
+let residual_40 = (difference[5] - difference[7])/difference_per_code
+let pair = vector(2)
+let pair[0] = residual_48
+let pair[1] = residual_40
+let residual_code = vecmax(abs(pair))
+let replicas = vector(4)
+let replicas[0] = residual_long_48
+let replicas[1] = residual_long_40
+let replicas[2] = residual_short_48
+let replicas[3] = residual_short_40
+let residual_replica_code = vecmax(abs(replicas))
+let ps_per_code = difference_per_code*1e12
+print residual_long_48 residual_long_40 residual_short_48 residual_short_40
+print residual_48 residual_40 ps_per_code residual_replica_code residual_code
+.endc
+.end

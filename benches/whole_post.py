@@ -1,0 +1,23 @@
+import argparse
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from mootrim import waves, whole  # noqa: E402
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("table")
+    parser.add_argument("--wander", action="store_true", help="also print power and code_wander")
+    args = parser.parse_args(argv)
+
+    run = Path(os.environ.get("SIGNOFF_DIR", "."))
+    data = waves.read_table(run / args.table)
+    for name, value in whole.figures(data, float(os.environ["SIGNOFF_VDD"]), args.wander).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

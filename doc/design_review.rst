@@ -1,0 +1,87 @@
+Design review
+=============
+
+The plan was reviewed before any circuit work by reviewers who had only the
+specification and the plan. Each fault below was shown with a worked case, and
+the plan was changed before sizing. A second round of cases was worked through
+later against the same plan. The last column names the test or run in this
+project that covers the row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Bang-bang tracking toggles the code every eight decisions. Each toggle
+       scales the whole main-line delay, D0 included, by one DAC step (about
+       1.5 LSB at code 63 and 3 LSB at code 127), so a toggle between two
+       measurement windows corrupts the carry DNL and full scale.
+     - high
+     - The main line's bias is low-passed (tau of 1 us or more) once
+       ``locked`` is high, and bypassed during the SAR. The whole-circuit
+       benches place all four code windows in one hold interval and fail the
+       run if the code moved.
+     - ``whole`` and ``whole_slow`` (code per window, error on a move);
+       ``bias_filter``
+   * - R2
+     - With one period between the DAC write and the next launch, the replica
+       bias cannot settle, so the SAR decides on a stale bias and settling
+       overruns 80 cycles at ss.
+     - high
+     - One measurement per eight periods, with the DAC written at t4 and the
+       next launch at t8. Replica bias tau of 1.5 ns or less.
+     - ``dac_step`` at ss and ff; ``whole`` at ss (``settle_cycles``)
+   * - R3
+     - Off units' bottom plates start at 0 V, so the first falling edge sees
+       the full unit and the first comparison is wrong.
+     - high
+     - The logic discards the first decision after reset.
+     - logic testbench (``tests/rtl``); ``whole`` and ``whole_slow`` started
+       from the operating point
+   * - R4
+     - At ss, 1.62 V and -40 C, Vtn plus abs(Vtp) nearly equals the supply,
+       so a four-device stack has a dead band and the lock may need more than
+       the DAC's top current.
+     - high
+     - Low-threshold switching devices where needed, starving devices sized
+       for a low saturation voltage, and I_nom set from a survey.
+     - ``stage_dc``, ``stage_units``, ``survey``; ``whole`` at ss
+       (``lock_margin``)
+   * - R5
+     - The power budget counted only C V^2 f and missed the crowbar current
+       of the slow stage inputs.
+     - high
+     - Replicas run at one eighth activity, and the main line budget comes
+       from simulation with each block on its own supply.
+     - ``whole`` at tt (``power_mw`` and its parts)
+   * - R6
+     - A unit switch of about 1 kOhm delays each unit's charge and bows the
+       INL, while a larger switch adds off capacitance and moves the lock
+       code.
+     - medium
+     - Switch R_on C_u of 3 ps or less at ss, and the effective step taken
+       from simulation with junction areas.
+     - ``stage_units``; ``lin`` at ss (``inl_lsb``)
+   * - R7
+     - MIM high at 1.98 V and MIM low at 1.62 V may lock outside the DAC or
+       with a coarse step. Neither is a signed-off corner.
+     - medium
+     - I_nom is centred over a survey that includes both combinations.
+     - ``survey`` (its recorded table)
+   * - R8
+     - The starving devices and the shared bias diode make about 0.6 to 1 ps
+       of jitter, above the 0.5 ps stretch figure.
+     - low
+     - None beyond filtering the main bias. The stretch row stays as
+       specified and is reported.
+     - ``jitter`` (line and bias parts printed apart)
+   * - R9
+     - Slow-range and linearity runs can exceed the CI time target.
+     - medium
+     - CPU time of every bench is recorded from the CI run.
+     - bench table in the README

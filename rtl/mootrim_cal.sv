@@ -1,0 +1,73 @@
+// Calibration logic for the delay line: six-step search of the DAC code, then slow tracking.
+module mootrim_cal (
+    input  logic       cal_clk,
+    input  logic       rst_n,
+    input  logic       late,
+    output logic [5:0] dac,
+    output logic       fine,
+    output logic       locked
+);
+
+    // PHASES
+    localparam logic [1:0] DISCARD = 2'd0;
+    localparam logic [1:0] SEARCH  = 2'd1;
+    localparam logic [1:0] TRACK   = 2'd2;
+
+    logic [1:0] phase;
+    logic [5:0] trial;     // one-hot bit under test
+    logic       previous;  // decision before this one
+    logic [2:0] run;       // agreeing decisions since the last move
+
+    logic       agree;
+    logic       move;
+
+    assign agree = (run != 3'd0) && (late == previous);
+    assign move  = agree && (run == 3'd7);
+
+    // Reset is released while the launch block still holds cal_clk low, so
+    // the asynchronous release never races a clock edge.
+    always_ff @(posedge cal_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            phase    <= DISCARD;
+            dac      <= 6'd32;
+            trial    <= 6'b100000;
+            previous <= 1'b0;
+            run      <= 3'd0;
+            fine     <= 1'b0;
+            locked   <= 1'b0;
+        end else begin
+            case (phase)
+
+                // The first decision is ignored because the off units' bottom
+                // plates start at 0 V and load the replicas fully.
+                DISCARD: phase <= SEARCH;
+
+                // SUCCESSIVE APPROXIMATION
+                SEARCH: begin
+                    dac   <= (late ? dac : (dac & ~trial)) | (trial >> 1);
+                    trial <= trial >> 1;
+                    if (trial[0])
+                        phase <= TRACK;
+                end
+
+                // TRACKING
+                default: begin
+                    locked   <= 1'b1;
+                    fine     <= late;
+                    previous <= late;
+                    if (move) begin
+                        run <= 3'd0;
+                        if (late && dac != 6'd63)
+                            dac <= dac + 6'd1;
+                        else if (!late && dac != 6'd0)
+                            dac <= dac - 6'd1;
+                    end else begin
+                        run <= agree ? run + 3'd1 : 3'd1;
+                    end
+                end
+
+            endcase
+        end
+    end
+
+endmodule

@@ -1,0 +1,16 @@
+// Co-simulation wrapper that packs the calibration ports into one input and one output vector.
+module mootrim_cal_cosim (
+    input  logic [2:0] din,   // {late, rst_n, cal_clk}
+    output logic [7:0] dout   // {locked, fine, dac[5:0]}
+);
+
+    mootrim_cal core (
+        .cal_clk (din[0]),
+        .rst_n   (din[1]),
+        .late    (din[2]),
+        .dac     (dout[5:0]),
+        .fine    (dout[6]),
+        .locked  (dout[7])
+    );
+
+endmodule

@@ -1,0 +1,143 @@
+import numpy as np
+import pytest
+
+from mootrim.calib import (code_events, code_wander, decode_code, lock_margin,
+                           settle_cycles, window_delays)
+
+PERIOD = 2e-9
+VDD = 1.8
+
+
+def bit_waves(codes, bits=6):
+    return [np.where((np.asarray(codes) >> bit) & 1, VDD, 0.0) for bit in range(bits)]
+
+
+def test_decode_is_lsb_first():
+    codes = np.array([0, 1, 32, 45, 63, 2])
+    np.testing.assert_array_equal(decode_code(bit_waves(codes), VDD), codes)
+
+
+def test_decode_uses_half_supply():
+    bits = [np.array([0.85, 0.95]), np.array([1.0, 0.8])]
+    np.testing.assert_array_equal(decode_code(bits, VDD), [2, 1])
+
+
+def test_decode_rejects_bad_input():
+    with pytest.raises(ValueError):
+        decode_code([], VDD)
+    with pytest.raises(ValueError):
+        decode_code([np.zeros(3), np.zeros(4)], VDD)
+
+
+def test_events_mark_each_change():
+    t = np.arange(8) * 1e-9
+    code = np.array([32, 32, 48, 48, 40, 40, 40, 44])
+    times, values = code_events(t, code)
+    np.testing.assert_allclose(times, [0, 2e-9, 4e-9, 7e-9])
+    np.testing.assert_array_equal(values, [32, 48, 40, 44])
+
+
+def test_events_drop_skew_glitches():
+    t = np.array([0, 1e-9, 1.01e-9, 1.02e-9, 3e-9])
+    code = np.array([31, 31, 63, 32, 32])
+    times, values = code_events(t, code)
+    np.testing.assert_allclose(times, [0, 1.02e-9])
+    np.testing.assert_array_equal(values, [31, 32])
+
+
+def test_events_merge_a_glitch_between_equal_codes():
+    t = np.array([0, 1e-9, 1.02e-9, 1.04e-9, 2e-9])
+    code = np.array([31, 31, 0, 31, 31])
+    times, values = code_events(t, code)
+    np.testing.assert_allclose(times, [0])
+    np.testing.assert_array_equal(values, [31])
+
+
+def test_events_reject_bad_input():
+    with pytest.raises(ValueError):
+        code_events([], [])
+    with pytest.raises(ValueError):
+        code_events([0, 1e-9], [3])
+
+
+def test_settle_counts_from_release_to_lock_when_code_is_settled():
+    events = (np.array([0, 20e-9, 40e-9]), np.array([32, 48, 45]))
+    assert settle_cycles(events, 2e-9, 122e-9, 45, PERIOD) == pytest.approx(60.0)
+
+
+def test_settle_counts_late_entry_into_band():
+    events = (np.array([0, 100e-9, 150e-9, 170e-9]), np.array([32, 44, 49, 46]))
+    assert settle_cycles(events, 10e-9, 122e-9, 45, PERIOD) == pytest.approx(80.0)
+
+
+def test_settle_fails_when_code_ends_away():
+    events = (np.array([0, 100e-9]), np.array([32, 50]))
+    with pytest.raises(ValueError):
+        settle_cycles(events, 0, 50e-9, 45, PERIOD)
+    with pytest.raises(ValueError):
+        settle_cycles(events, 60e-9, 50e-9, 50, PERIOD)
+
+
+@pytest.mark.parametrize("code, margin", [(0, 0), (4, 4), (59, 4), (63, 0), (31, 31), (32, 31)])
+def test_lock_margin(code, margin):
+    assert lock_margin(code) == margin
+
+
+def test_lock_margin_rejects_outside():
+    with pytest.raises(ValueError):
+        lock_margin(64)
+    with pytest.raises(ValueError):
+        lock_margin(-1)
+
+
+def test_wander_counts_moves_after_lock_only():
+    lock = 120e-9
+    end = lock + 3 * 64 * PERIOD
+    events = (np.array([0, 50e-9, 100e-9, 300e-9, 500e-9]), np.array([32, 16, 45, 46, 44]))
+    assert code_wander(events, lock, end, PERIOD) == 2
+    events = (np.array([0, 100e-9, 300e-9, 500e-9]), np.array([32, 44, 46, 45]))
+    assert code_wander(events, lock, end, PERIOD) == 2
+
+
+def test_wander_ignores_moves_after_end():
+    lock = 0.0
+    end = 3 * 64 * PERIOD
+    events = (np.array([0, 10e-9, end + 1e-9]), np.array([40, 41, 50]))
+    assert code_wander(events, lock, end, PERIOD) == 1
+
+
+def test_wander_needs_three_hold_intervals():
+    events = (np.array([0.0]), np.array([40]))
+    with pytest.raises(ValueError):
+        code_wander(events, 0.0, 3 * 64 * PERIOD - 1e-9, PERIOD)
+    assert code_wander(events, 0.0, 3 * 64 * PERIOD, PERIOD) == 0
+
+
+def test_window_delays_average_the_last_edges():
+    t_in = np.arange(24) * PERIOD
+    delay = np.where(t_in < 12 * PERIOD, 2.2e-9, 4.2e-9)
+    delay[0] = 3.0e-9
+    delay[12] = 3.0e-9
+    t_out = (t_in + delay)[:22]
+    windows = [(0, 12 * PERIOD), (12 * PERIOD, 24 * PERIOD)]
+    np.testing.assert_allclose(window_delays(t_in, t_out, windows), [2.2e-9, 4.2e-9])
+
+
+def test_window_delays_fail_on_short_window():
+    t_in = np.arange(10) * PERIOD
+    t_out = t_in + 1e-9
+    with pytest.raises(ValueError):
+        window_delays(t_in, t_out, [(0, 3 * PERIOD)])
+    with pytest.raises(ValueError):
+        window_delays(t_in, t_in + 3.5 * PERIOD, [(0, 6 * PERIOD)])
+    with pytest.raises(ValueError):
+        window_delays(t_in, t_out[:8], [(6 * PERIOD, 10 * PERIOD)])
+
+
+def test_window_delays_drop_edges_still_in_flight():
+    t_in = np.arange(12) * PERIOD
+    delay = np.where(t_in < 6 * PERIOD, 1.5 * PERIOD, 2.1 * PERIOD)
+    # edge 5 leaves after the code change at 6 periods and reads both codes
+    delay[5] = 1.7 * PERIOD
+    t_out = (t_in + delay)[:10]
+    np.testing.assert_allclose(window_delays(t_in, t_out, [(0, 6 * PERIOD)], keep=3), [1.5 * PERIOD])
