@@ -2,9 +2,11 @@ COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/mootrim_cal_cosim.so
 RTL       := rtl/mootrim_cal_cosim.sv rtl/mootrim_cal.sv
 CONFIG    := signoff/mootrim.toml
+LONG      := benches/long.toml
 CORNER    ?= tt_27C_1v80
+CORNERS   := tt_27C_1v80 ss_n40C_1v62 ff_105C_1v98
 
-.PHONY: all sim test pytest signoff sweep clean
+.PHONY: all sim test pytest signoff lin sweep clean
 
 all: $(COSIM_LIB)
 
@@ -32,6 +34,15 @@ pytest: all
 
 signoff: all
 	signoff run $(CONFIG)
+
+# LONG RUNS
+# All 128 codes on transistors take about 25 CPU minutes a sample, so the
+# linearity rows run here, once per corner without mismatch, and not in CI.
+lin: all
+	for corner in $(CORNERS); do signoff sim $(LONG) lin --corner $$corner || exit 1; done
+
+sweep: all
+	signoff sim $(CONFIG) survey --corner tt_27C_1v80
 
 clean:
 	rm -rf build

@@ -3,17 +3,21 @@ mootrim one-stage delay against switched units
 * SUPPLIES AND INPUT
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
-vin in_source 0 pulse(0 {vdd} 3.5n 50p 50p 2.45n 6n)
+vin in_source 0 pulse(0 {vdd} 0.1n 50p 50p 3.45n 11n)
 rin in_source in 50
 
 * CODE PINS
-* Stage 2 holds four bit-6, two bit-5, one bit-4 and one bit-3 position, so
-* windows 0 to 8 switch 0, 1, 2, 3, 4, 5, 6, 7 and 8 of its units.
-vc3 c3_source 0 pwl(0 0 8n 0 8.1n {vdd} 14n {vdd} 14.1n 0 20n 0 20.1n {vdd} 26n {vdd} 26.1n 0 32n 0 32.1n {vdd} 38n {vdd} 38.1n 0 50n 0 50.1n {vdd})
-vc4 c4_source 0 pwl(0 0 44n 0 44.1n {vdd})
-vc5 c5_source 0 pwl(0 0 14n 0 14.1n {vdd} 26n {vdd} 26.1n 0 38n 0 38.1n {vdd})
-vc6 c6_source 0 pwl(0 0 26n 0 26.1n {vdd})
-rc3 c3_source c3 1k
+* Stage 13 holds four bit-6, two bit-5, one bit-4 and the only bit-0 unit, so
+* windows 0 to 8 switch 0 to 8 of its units and bit 0 moves no other stage.
+* Window k starts with the input rise at 11(k+1) ns, and its code changes 1 ns
+* later, because an edge takes 2.3 to 8 ns to reach stage 13 over the corners.
+* The first input period is left out, since off units load their node fully
+* until its first falling edge.
+vc0 c0_source 0 pwl(0 0 23.1n 0 23.2n {vdd} 34.1n {vdd} 34.2n 0 45.1n 0 45.2n {vdd} 56.1n {vdd} 56.2n 0 67.1n 0 67.2n {vdd} 78.1n {vdd} 78.2n 0 100.1n 0 100.2n {vdd})
+vc4 c4_source 0 pwl(0 0 89.1n 0 89.2n {vdd})
+vc5 c5_source 0 pwl(0 0 34.1n 0 34.2n {vdd} 56.1n {vdd} 56.2n 0 78.1n 0 78.2n {vdd})
+vc6 c6_source 0 pwl(0 0 56.1n 0 56.2n {vdd})
+rc0 c0_source c0 1k
 rc4 c4_source c4 1k
 rc5 c5_source c5 1k
 rc6 c6_source c6 1k
@@ -24,10 +28,10 @@ rc6 c6_source c6 1k
 * into an equivalent capacitance.
 .param ilock = {vdd < 1.7 ? 146u : vdd > 1.9 ? 86u : 102.6u}
 ibias ibias 0 {ilock}
-xline in out 0 0 0 c3 c4 c5 c6 0 0 0 ibias vdd vddb 0 mootrim_line
+xline in out c0 0 0 0 c4 c5 c6 0 0 0 ibias vdd vddb 0 mootrim_line
 ical ibias_cal 0 {ilock}
 xcal in out_cal 0 0 0 0 0 0 0 0 0 0 ibias_cal vdd vddb 0 mootrim_line
-cknown xcal.n3 0 20f
+cknown xcal.n14 0 20f
 cout out 0 5f
 ccal out_cal 0 5f
 
@@ -36,26 +40,26 @@ set num_threads=1
 op
 let half_v = v(vdd)/2
 set half = $&half_v
-save v(in) v(xline.n2) v(xline.n3) v(xcal.n2) v(xcal.n3) @m.xline.xs2.xps.msky130_fd_pr__pfet_01v8[id]
-tran 10p 56n
+save v(in) v(xline.n13) v(xline.n14) v(xcal.n13) v(xcal.n14) @m.xline.xs13.xps.msky130_fd_pr__pfet_01v8[id]
+tran 10p 111.5n
 
-* STAGE 2 DELAY PER WINDOW
+* STAGE 13 DELAY PER WINDOW
 let units = vector(9)
 let delay = vector(9)
 let k = 0
 while k < 9
-  let start = 2e-9 + 6e-9*k
+  let start = 12.1e-9 + 11e-9*k
   set start = $&start
-  meas tran rise_delay trig v(xline.n2) val=$half fall=1 td=$start targ v(xline.n3) val=$half rise=1 td=$start
-  meas tran fall_delay trig v(xline.n2) val=$half rise=1 td=$start targ v(xline.n3) val=$half fall=1 td=$start
+  meas tran rise_delay trig v(xline.n13) val=$half fall=1 td=$start targ v(xline.n14) val=$half rise=1 td=$start
+  meas tran fall_delay trig v(xline.n13) val=$half rise=1 td=$start targ v(xline.n14) val=$half fall=1 td=$start
   let delay[k] = (rise_delay + fall_delay)/2
   let units[k] = k
   let k = k + 1
 end
 
 * CALIBRATION
-meas tran cal_rise trig v(xcal.n2) val=$half fall=1 td=2n targ v(xcal.n3) val=$half rise=1 td=2n
-meas tran cal_fall trig v(xcal.n2) val=$half rise=1 td=2n targ v(xcal.n3) val=$half fall=1 td=2n
+meas tran cal_rise trig v(xcal.n13) val=$half fall=1 td=12.1n targ v(xcal.n14) val=$half rise=1 td=12.1n
+meas tran cal_fall trig v(xcal.n13) val=$half rise=1 td=12.1n targ v(xcal.n14) val=$half fall=1 td=12.1n
 let seconds_per_farad = ((cal_rise + cal_fall)/2 - delay[0])/20e-15
 
 * LEAST SQUARES SLOPE
@@ -66,8 +70,16 @@ let delay_per_unit_ps = slope*1e12
 let step_ff = slope/seconds_per_farad*1e15
 let delay_0_ps = delay[0]*1e12
 let delay_8_ps = delay[8]*1e12
-meas tran id_peak max @m.xline.xs2.xps.msky130_fd_pr__pfet_01v8[id]
-let stage_current_ua = 1e6*abs(id_peak)
-print delay_0_ps delay_8_ps delay_per_unit_ps step_ff stage_current_ua
+let smallest_step_ps = vecmin(delay[1,8] - delay[0,7])*1e12
+
+* STAGE CURRENT
+* The starving PMOS of stage 13 carries its pull-up current. The last window
+* holds all 8 units and one full input period of 11 ns.
+let stage_current = abs(@m.xline.xs13.xps.msky130_fd_pr__pfet_01v8[id])
+meas tran stage_peak max stage_current from=100.1n to=111.1n
+meas tran stage_mean avg stage_current from=100.1n to=111.1n
+let stage_peak_ua = 1e6*stage_peak
+let stage_mean_ua = 1e6*stage_mean
+print delay_0_ps delay_8_ps smallest_step_ps delay_per_unit_ps step_ff stage_peak_ua stage_mean_ua
 .endc
 .end

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Bias current that one line needs for a full scale of one period, per corner."""
 
 import concurrent.futures
 import math
@@ -15,6 +14,7 @@ COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/com
 PERIOD = 2e-9
 SEARCH_STEPS = 4
 MARGIN_CODES = 4
+WORKERS = int(os.environ.get("SURVEY_JOBS", "2"))  # ngspice processes at once
 
 # name, process, vdd, temp, res, cap, signed off, first current
 CASES = [
@@ -57,11 +57,20 @@ def header(process, vdd, temp, res, cap):
     return "\n".join(lines)
 
 
+def netlist():
+    # A planted fault reaches the survey only through the netlist that signoff
+    # hands over, so that one is preferred to the files in spice/.
+    given = os.environ.get("SIGNOFF_NETLIST")
+    if given:
+        return f".include {given}"
+    return "\n".join(f".include {ROOT}/spice/{cell}.spice" for cell in ("mootrim_line", "mootrim_dac"))
+
+
 def deck(case, current):
     _, process, vdd, temp, res, cap, _, _ = case
     half = vdd / 2
     return f"""{header(process, vdd, temp, res, cap)}
-.include {ROOT}/spice/mootrim_line.spice
+{netlist()}
 
 * SUPPLIES AND INPUT
 vdd vdd 0 {vdd}
@@ -90,16 +99,70 @@ meas tran long_fall trig v(in) val={half} fall=2 targ v(out_long) val={half} fal
 """
 
 
-def simulate(case, current):
+def dac_deck(case):
+    _, process, vdd, temp, res, cap, _, _ = case
+    return f"""{header(process, vdd, temp, res, cap)}
+{netlist()}
+
+* DAC INTO A COPY OF THE LINE'S BIAS DIODE
+vdd vdd 0 {vdd}
+iref vdd iref 20u
+vd0 dac0 0 0
+vd1 dac1 0 0
+vd2 dac2 0 0
+vd3 dac3 0 0
+vd4 dac4 0 0
+vd5 dac5 0 0
+vmain load imain 0
+xload load load vdd vdd sky130_fd_pr__pfet_01v8 w=37.5 l=0.3 ad=10.875 as=10.875 pd=75.58 ps=75.58
+xdac iref dac0 dac1 dac2 dac3 dac4 dac5 0 imain ilong ishort vdd 0 mootrim_dac
+vlong ilong 0 {vdd / 2}
+vshort ishort 0 {vdd / 2}
+
+.control
+set num_threads=1
+setplot const
+let k = 0
+while k < 64
+  let b = 0
+  while b < 6
+    let level = (floor(k/2^b) - 2*floor(k/2^(b+1)))*{vdd}
+    set level = $&level
+    set b = $&b
+    alter vd$b dc = $level
+    let b = b + 1
+  end
+  op
+  let current = i(vmain)
+  echo "dac_code_$&k = $&current"
+  setplot const
+  let k = k + 1
+end
+.endc
+.end
+"""
+
+
+def run(text, names, what):
     with tempfile.TemporaryDirectory() as folder:
         path = Path(folder) / "survey.sp"
-        path.write_text(deck(case, current))
+        path.write_text(text)
         result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder)
     figures = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", result.stdout, re.M))
-    names = ("short_rise", "short_fall", "long_rise", "long_fall")
     if result.returncode != 0 or any(name not in figures for name in names):
-        raise RuntimeError(f"{case[0]} at {current:.3e} A failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
-    delay = {name: float(figures[name]) for name in names}
+        raise RuntimeError(f"{what} failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    return {name: float(figures[name]) for name in names}
+
+
+def dac_transfer(case):
+    names = [f"dac_code_{code}" for code in range(64)]
+    figures = run(dac_deck(case), names, f"{case[0]} DAC transfer")
+    return [figures[name] for name in names]
+
+
+def simulate(case, current):
+    names = ("short_rise", "short_fall", "long_rise", "long_fall")
+    delay = run(deck(case, current), names, f"{case[0]} at {current:.3e} A")
     short = (delay["short_rise"] + delay["short_fall"]) / 2
     long = (delay["long_rise"] + delay["long_fall"]) / 2
     return short, long - short
@@ -123,8 +186,22 @@ def needed_current(case):
     return current, short_last * current_last / current, points
 
 
-def code_for(current, nominal):
-    return (current / nominal - 0.6) * 63 / 0.8
+def code_for(current, transfer):
+    # Linear within the DAC's range and extrapolated with the end steps outside it.
+    if any(upper <= lower for lower, upper in zip(transfer, transfer[1:])):
+        raise ValueError("DAC transfer is not monotonic")
+    if current <= transfer[0]:
+        return (current - transfer[0]) / (transfer[1] - transfer[0])
+    if current >= transfer[-1]:
+        return 63 + (current - transfer[-1]) / (transfer[-1] - transfer[-2])
+    for code in range(63):
+        if transfer[code] <= current <= transfer[code + 1]:
+            return code + (current - transfer[code]) / (transfer[code + 1] - transfer[code])
+    raise ValueError(f"current {current} not placed in the DAC transfer")
+
+
+def margin(code):
+    return min(code, 63 - code)
 
 
 def choose_nominal(results):
@@ -144,25 +221,36 @@ def choose_nominal(results):
     return low_bound, low_bound, high_bound
 
 
+def survey(case):
+    return needed_current(case), dac_transfer(case)
+
+
 def main():
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        found = dict(zip([case[0] for case in CASES], pool.map(needed_current, CASES)))
-    nominal, low_bound, high_bound = choose_nominal(found)
-    if len(sys.argv) > 1:
-        nominal = float(sys.argv[1])
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        results = dict(zip([case[0] for case in CASES], pool.map(survey, CASES)))
+    found = {name: result[0] for name, result in results.items()}
+    _, low_bound, high_bound = choose_nominal(found)
+    tt_transfer = results["tt_27C_1v80"][1]
 
     print(f"inom_low_bound_ua = {low_bound * 1e6:.2f}")
     print(f"inom_high_bound_ua = {high_bound * 1e6:.2f}")
-    print(f"inom_ua = {nominal * 1e6:.2f}")
-    print("| case | needed current (uA) | D0 at that current (ns) | predicted lock code |")
-    print("|---|---|---|---|")
+    print(f"inom_ua = {(tt_transfer[63] - tt_transfer[0]) / 0.8 * 1e6:.2f}")
+    print("| case | needed current (uA) | D0 at that current (ns) | DAC code 0 and 63 (uA) | lock code | margin (codes) |")
+    print("|---|---|---|---|---|---|")
+    codes = {}
     for case in CASES:
         current, short, _ = found[case[0]]
-        print(f"| {case[0]} | {current * 1e6:.1f} | {short * 1e9:.3f} | {code_for(current, nominal):.1f} |")
+        transfer = results[case[0]][1]
+        codes[case[0]] = code_for(current, transfer)
+        print(f"| {case[0]} | {current * 1e6:.1f} | {short * 1e9:.3f} | {transfer[0] * 1e6:.1f} to {transfer[63] * 1e6:.1f} "
+              f"| {codes[case[0]]:.1f} | {margin(codes[case[0]]):.1f} |")
     for case in CASES:
-        current, _, points = found[case[0]]
-        print(f"{case[0]}_need_ua = {current * 1e6:.2f}")
-        print(f"{case[0]}_lock_code = {code_for(current, nominal):.2f}")
+        print(f"{case[0]}_need_ua = {found[case[0]][0] * 1e6:.2f}")
+        print(f"{case[0]}_lock_code = {codes[case[0]]:.2f}")
+    signed = [margin(codes[case[0]]) for case in CASES if case[6]]
+    crossed = [margin(codes[case[0]]) for case in CASES if not case[6]]
+    print(f"signed_margin = {min(signed):.2f}")
+    print(f"cross_margin = {min(crossed):.2f}")
 
 
 if __name__ == "__main__":

@@ -3,10 +3,10 @@
 
 .include $ROOT/spice/mootrim.spice
 
-* KLU, device bypass and the analog truncation tolerance for the XSPICE
-* parts keep a 270-cycle run near ten minutes. ngspice drops trtol to 1 for
-* any XSPICE device unless xtrtol is set.
-.option klu bypass=1 xtrtol=7
+* KLU and a 100 ps step limit, with trtol at 1 (ngspice lowers it to 1 for
+* the XSPICE parts), keep delays within about 5 ps of a 2 ps reference run.
+* Device bypass and the default trtol of 7 moved delays by up to 60 ps.
+.option klu
 
 .param t_release={5.25*period}
 .param window0={t_release + 70.5*period}
@@ -21,7 +21,10 @@ vlogic vdd_logic 0 {vdd}
 vload vdd_load 0 {vdd}
 
 * CLOCK AND REFERENCE
-vclk clk_src 0 pulse(0 {vdd} {0.5*period} {edge} {edge} {0.5*period-edge} {period})
+* Pulse 2 is cancelled before reset release. The gap marks one pulse through
+* the line, so input and output edges pair without a guess of the delay.
+vclk clk_pulse 0 pulse(0 {vdd} {0.5*period} {edge} {edge} {0.5*period-edge} {period})
+vmark clk_src clk_pulse pulse(0 {-vdd} {2.5*period} {edge} {edge} {0.5*period-edge} {1000*period})
 rclk clk_src clk_in 50
 iref vdd_bias iref 20u
 
@@ -32,11 +35,13 @@ vrange range_src 0 {range_level*vdd}
 rrange range_src range 200
 
 * SKEW CODE
-* 0, 63, 64 and 127 for six periods each, changed mid-period, then held at 127
-vlow low_src 0 pwl(0 0 {window0+6*period} 0 {window0+6*period+edge} {vdd}
-+ {window0+12*period} {vdd} {window0+12*period+edge} 0
-+ {window0+18*period} 0 {window0+18*period+edge} {vdd})
-vhigh high_src 0 pwl(0 0 {window0+12*period} 0 {window0+12*period+edge} {vdd})
+* 0, 63, 64 and 127 for eight periods each, changed mid-period, then held at
+* 127. The line delay reaches 2.5 periods, so eight periods leave four clean
+* edges in each window.
+vlow low_src 0 pwl(0 0 {window0+8*period} 0 {window0+8*period+edge} {vdd}
++ {window0+16*period} {vdd} {window0+16*period+edge} 0
++ {window0+24*period} 0 {window0+24*period+edge} {vdd})
+vhigh high_src 0 pwl(0 0 {window0+16*period} 0 {window0+16*period+edge} {vdd})
 rcode0 low_src code0 100
 rcode1 low_src code1 100
 rcode2 low_src code2 100
@@ -64,7 +69,10 @@ acal [d_late d_rst_n d_cal_clk] [d_locked d_fine d_dac5 d_dac4 d_dac3 d_dac2 d_d
 .model cal_logic d_cosim simulation="$ROOT/build/cosim/mootrim_cal_cosim.so" delay=10p
 abridge_out [d_dac0 d_dac1 d_dac2 d_dac3 d_dac4 d_dac5 d_fine d_locked]
 + [q_dac0 q_dac1 q_dac2 q_dac3 q_dac4 q_dac5 q_fine q_locked] logic_out
-.model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
+* An unknown logic output reads 0, so the operating point starts with every
+* DAC bit low. With the default mid-rail level the operating point fell into
+* a state with every logic-driven pin at mid-rail and the DAC reference wrong.
+.model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=50p t_fall=50p)
 
 * The logic's output cells, as synthesis would place them
 xbuf0 q_dac0 0 0 vdd_logic vdd_logic dac0 sky130_fd_sc_hd__buf_2

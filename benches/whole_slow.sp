@@ -8,9 +8,8 @@ whole_slow: mootrim locking in the slow range, logic in d_cosim
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option noinit
 save clk_in out rst_n locked fine late cal_clk dac0 dac1 dac2 dac3 dac4 dac5 code0 code6 vdd#branch vline#branch vrep#branch vbias#branch
-tran 10p 424n 0 100p
+tran 10p 460n 0 100p
 wrdata whole_slow.dat clk_in out rst_n locked fine late cal_clk dac0 dac1 dac2 dac3 dac4 dac5 code0 code6 vdd#branch vline#branch vrep#branch vbias#branch
 .endc
 .end

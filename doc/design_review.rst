@@ -85,3 +85,53 @@ project that covers the row.
      - medium
      - CPU time of every bench is recorded from the CI run.
      - bench table in the README
+
+A second round of cases was worked through the same plan by reading it, with
+no simulation. Each case below held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With a filtered main bias, bang-bang tracking between codes N and N+1
+       spends 64 periods at each wherever the balance lies, so the main bias
+       sits at N + 0.5. When heating carries the balance past N + 1 the pair
+       becomes N + 1 and N + 2 and the main line's delay at code 127 moves by
+       a whole DAC step, about 3.8 LSB, while the 0.25 LSB wander budget
+       holds at a fixed temperature.
+     - high
+     - After lock the logic drives the last decision as a one-step DAC input
+       ``fine``, outside ``dac[5:0]``. The fine current ramps with a time
+       constant of a few measurements inside the DAC, so the replicas see a
+       smoothed bit stream and the decisions form a first-order sigma-delta
+       loop whose duty follows the balance point. The main line's 1 us
+       filter averages the same current. The ramp is kept short on purpose.
+       A hand analysis of the loop (not simulated) showed that a 1 us filter
+       on the replicas puts a second slow integrator ahead of the
+       eight-decision tracking, so the code runs away before the filter
+       catches up.
+     - ``whole`` (``fine_duty`` and ``code_wander``); the model ramp with
+       the wander figure is not built yet and is listed as pending
+   * - S2
+     - Choosing I_nom as small as allowed puts ss near code 59 and leaves a
+       MIM-high part at 1.98 V saturated at code 63 with ``locked`` high and
+       full scale about 7% long.
+     - high
+     - I_nom is set from the survey so that both crossed combinations (MIM
+       high at 1.98 V, MIM low at 1.62 V) also lock inside the DAC.
+     - ``survey`` (``cross_margin``, a row of this project's own);
+       the supply ramp belongs to the model bench, which is pending
+   * - S3
+     - A whole-circuit run that stops near cycle 90 reports a code wander of
+       0 before tracking has had a chance to move at all.
+     - medium
+     - ``whole`` runs 280 periods, more than three tracking intervals after
+       lock, and its script refuses to report ``code_wander`` for a run that
+       gives the code fewer than three chances to move.
+     - ``whole`` (``code_wander``); ``tests/test_whole.py``

@@ -45,3 +45,119 @@ Delays mixed from two codes
    in the window leaves after the next code change and reads both codes.
    ``window_delays`` now keeps only edges that enter and leave inside the
    window.
+
+Delay line, DAC and bias
+------------------------
+
+Inline comments read as devices
+   ``*`` starts a comment only at the start of a line in ngspice. Size
+   comments beside devices use ``$``.
+
+No short low-threshold PMOS
+   ``pfet_01v8_lvt`` has no model at 0.15 um. The switching PMOS uses
+   0.35 um, its shortest length.
+
+Long filter device stopped the ss run
+   An nfet of W=0.42, L=20 fails the model's Pclm check at ss, which voids
+   the deck. The filter resistor is three L=10 devices in series.
+
+Corner spread beyond the DAC's span
+   With L=0.15 starving devices sized for a 0.15 V saturation voltage, ss
+   needed 247 uA and ff 37 uA, a spread of 6.6 against the DAC's 2.33. DIBL
+   in the short starving devices and slow standard-threshold switching
+   devices caused it. L=0.3 starving devices and wider low-threshold
+   switching devices brought the spread down to 1.7.
+
+DC sweeps stalled at ss
+   The floating bottom plates of off units stopped every ``.dc`` point in
+   gmin stepping. ``stage_dc`` ramps its input over 400 ns instead.
+
+Low bits on one parity of stages
+   The first line put bit 3 on every even stage, so bit 3 and the low bits
+   loaded falling and rising outputs unequally whenever the PMOS and NMOS
+   currents differ. Each low bit now sits on as many odd stages as even
+   ones.
+
+DAC bits at unequal current density
+   Bits built as single devices of width 2 to 64 um ran at different current
+   densities, so bit 0 and the fine cell gave 0.82 LSB and the DNL was
+   0.81 LSB at ss with no mismatch. Every current device of the DAC, the
+   reference included, is now a multiple of one 2 by 4 um unit, and the DNL
+   is below 0.01 LSB at every corner.
+
+First edge after a code change
+   An off unit's bottom plate is grounded while its unit is on. The first
+   falling edge after it is switched off pushes the plate below ground, so
+   the junction of its switch clamps and that edge is slower (0.43 ns after
+   a change from code 127 to code 1). The benches measure only edges after
+   the first one of each window.
+
+Receiver, launch, arbiter and driver
+------------------------------------
+
+Arbiter reference off mid-rail
+   The first arbiter compared ``long`` with a shorted long-channel inverter
+   as reference. It settled at 0.69 to 0.82 V, so the latch hardly resolved
+   with ``long`` absent and ``late`` never set, and a resistor divider at
+   half supply was still unresolved 80 ps after the clock. The latch now
+   compares a slow ramp of ``long`` with an identical ramp of ``short``, and
+   a mirror latch clocked by ``long`` gives both inputs the same load.
+
+Launch on the first edge
+   A Johnson counter reset to 0000 launched ``long`` and ``short`` on the
+   same first edge. The last stage stores its complement, so reset leaves
+   the counter in the state before t0, and ``cal_clk`` comes from a separate
+   flop that resets low.
+
+Timestep too small at 2 ps
+   The receiver and launch decks stopped with "timestep too small" at 16 ns
+   with a 2 ps print step, and ran with 1 ps or 1.7 ps. They use 1.7 ps.
+
+Oversized receiver
+   The first receiver drew 205 uW at tt for about 30 fF of load. Halving
+   every width gave 125 uW with edges still at or under 40 ps at ss.
+
+Benches
+-------
+
+Lost vectors and redirection in ``.control``
+   ``>`` inside ``let`` is read as output redirection (``gt`` is used), and
+   vectors made after a ``tran`` or ``op`` vanish with its plot, so search
+   variables are made first or kept with ``setplot const``.
+
+Stale measures
+   A failed ``meas`` keeps its old value. ``stage_units`` read identical fall
+   delays in two windows and negative delays at ff before its windows were
+   lengthened to 11 ns and checked against the smallest step.
+
+Threshold from an unsaved node
+   ``dac_step`` took its half-supply threshold from ``v(vdd)`` without saving
+   it and failed after its whole transient.
+
+Whole-circuit benches
+---------------------
+
+Ambiguous operating point
+   The logic's outputs are unknown at the operating point, and the DAC
+   bridges then drove every logic pin to mid-rail. Gmin stepping settled in
+   a state with 132 mA of crowbar current and the DAC reference far off, and
+   the main line stayed dead for 250 ns in one run and not in another. An
+   unknown output now reads 0, and the operating point converges directly.
+
+Slow DAC reference at power-up
+   Started from zero with ramped supplies, the DAC reference node charges
+   its 20 pF of mirror gates from 20 uA and needs about 1 us. The benches
+   start from the operating point, and the datasheet asks for reset to be
+   held for 2 us after the supplies are up.
+
+Pulses lost at start-up
+   The first clock pulse after the operating point is lost in the line, so
+   input and output edges cannot be paired by count from the start. The
+   bench leaves out one clock pulse before reset release as a marker and
+   pairs edges from it.
+
+Inaccurate fast settings
+   ``bypass=1`` with the default trtol of 7 and a 100 ps step limit ran
+   2.5 times faster but moved line delays by up to 63 ps against a 2 ps
+   reference run. The whole-circuit rig uses KLU with trtol 1 and a 100 ps
+   step limit (about 4 ps), and ``lin`` uses trtol 0.3 (about 2 ps).

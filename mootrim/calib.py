@@ -1,7 +1,5 @@
 import numpy as np
 
-from .edges import pair_by_index
-
 CODES = 64
 
 
@@ -88,20 +86,22 @@ def code_wander(events, t_locked, t_end, period, hold_periods=64, moves=3):
     return int(seen.max() - seen.min())
 
 
-def window_delays(t_in_edges, t_out_edges, windows, keep=4):
-    """Mean delay of the last `keep` edges that enter and leave inside each (start, end) window.
+def window_delays(t_paired, delays, windows, keep=4):
+    """Mean delay of the last `keep` clean edges of each (start, end, exit_by) window.
 
-    An edge still in the line when the skew code changes has a delay mixed
-    from two codes, so it only counts if its output edge comes before `end`.
+    An edge is clean when it enters in [start, end) and leaves before
+    exit_by, the next skew-code change: an edge still in the line when the
+    code changes has a delay mixed from two codes.
     """
-    t_in = np.asarray(t_in_edges, dtype=float)
-    delays = pair_by_index(t_in, t_out_edges)
-    paired = t_in[: delays.size]
-    leaves = paired + delays
+    t_paired = np.asarray(t_paired, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    if t_paired.shape != delays.shape:
+        raise ValueError("edges and delays differ in length")
+    leaves = t_paired + delays
 
     means = []
-    for start, end in windows:
-        inside = np.nonzero((paired >= start) & (leaves < end))[0]
+    for start, end, exit_by in windows:
+        inside = np.nonzero((t_paired >= start) & (t_paired < end) & (leaves < exit_by))[0]
         if inside.size < keep:
             raise ValueError(
                 f"window {start:.4g} to {end:.4g} s has {inside.size} clean edges, need {keep}"

@@ -69,3 +69,31 @@ def transition_times(t, v, low, high, edge):
     if not durations:
         raise ValueError(f"no complete {edge} transition")
     return np.array(durations)
+
+
+def pair_after_marker(t_in, t_out, period, pending=3):
+    """Input edges and their delays, paired by index from a missing clock pulse.
+
+    The bench leaves out one clock pulse before reset release. Pulses lost at
+    start-up come before it, so the first output gap that follows the input
+    gap is the same pulse, and pairing by index from there is unambiguous.
+    """
+    t_in = np.asarray(t_in, dtype=float)
+    t_out = np.asarray(t_out, dtype=float)
+    gaps_in = np.nonzero(np.diff(t_in) > 1.5 * period)[0]
+    if gaps_in.size != 1:
+        raise ValueError(f"expected one missing input pulse, found {gaps_in.size}")
+    first_in = gaps_in[0] + 1
+
+    gaps_out = np.nonzero(np.diff(t_out) > 1.5 * period)[0] + 1
+    gaps_out = gaps_out[t_out[gaps_out] > t_in[first_in]]
+    if gaps_out.size == 0:
+        raise ValueError("the missing pulse never reached the output")
+    first_out = gaps_out[0]
+
+    paired = t_in[first_in:]
+    delays = pair_by_index(paired, t_out[first_out:], pending)
+    jumps = np.nonzero(np.abs(np.diff(delays)) > period / 2)[0]
+    if jumps.size:
+        raise ValueError(f"delay jumps by {np.diff(delays)[jumps[0]]:.4g} s after edge {jumps[0]}: a pulse was lost")
+    return paired[: delays.size], delays

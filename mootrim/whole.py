@@ -14,11 +14,13 @@ def skew_code(code0, code6, vdd):
     return np.where(high, 64, 0) + np.where(low, 63, 0)
 
 
-def skew_windows(t, skew, period, hold=6):
-    """(start, end, code) of the four skew-code windows, found from the pins.
+def skew_windows(t, skew, period, hold=8):
+    """(start, end, exit_by, code) of the four skew-code windows, found from the pins.
 
-    The code-0 window is the last `hold` periods before the step to 63, and
-    the code-127 window the first `hold` periods after the step to it.
+    Edges enter a window from start to end and must leave the line before
+    exit_by, the next change of the pins. The code-0 window is the last
+    `hold` periods before the step to 63, and the code-127 window the first
+    `hold` periods after the step to it.
     """
     changes = np.nonzero(np.diff(skew) != 0)[0] + 1
     starts = np.concatenate(([0], changes))
@@ -28,9 +30,11 @@ def skew_windows(t, skew, period, hold=6):
     for first in range(len(segments) - 3):
         if tuple(codes[first:first + 4]) == SKEW_CODES:
             found = segments[first:first + 4]
-            zero = (max(found[0][0], found[1][0] - hold * period), found[0][1], 0)
-            top = (found[3][0], min(found[3][1], found[3][0] + hold * period), 127)
-            return [zero] + found[1:3] + [top]
+            windows = [(max(found[0][0], found[0][1] - hold * period), found[0][1], found[0][1], 0)]
+            windows += [(start, end, end, code) for start, end, code in found[1:3]]
+            start, end, code = found[3]
+            windows.append((start, min(end, start + hold * period), end, code))
+            return windows
     raise ValueError(f"skew code windows 0, 63, 64, 127 not found in {codes}")
 
 
@@ -54,6 +58,7 @@ def figures(data, vdd, wander=False):
     if clock.size < 8:
         raise ValueError("too few clock edges")
     period = float(np.median(np.diff(clock)))
+    paired, delays = edges.pair_after_marker(clock, output, period)
     release = edges.crossings(t, data["rst_n"], half, "rise")
     locked = edges.crossings(t, data["locked"], half, "rise")
     if release.size != 1:
@@ -73,8 +78,9 @@ def figures(data, vdd, wander=False):
     if windows[0][0] < locked:
         raise ValueError(f"windows start at {windows[0][0]:.4g} s, before lock at {locked:.4g} s")
     window_codes = []
-    for start, end, _ in windows:
-        held = code[(t >= start) & (t <= end)]
+    # The last clean edge of a window leaves at most a few periods after its end
+    for start, end, exit_by, _ in windows:
+        held = code[(t >= start) & (t <= min(exit_by, end + 4 * period))]
         if held.min() != held.max():
             raise ValueError(f"DAC code moved from {held.min()} to {held.max()} inside a window")
         window_codes.append(int(held[0]))
@@ -83,8 +89,8 @@ def figures(data, vdd, wander=False):
     final = window_codes[0]
 
     # Code pins settle within a fifth of a period of each change
-    spans = [(start + 0.2 * period, end) for start, end, _ in windows]
-    delay = dict(zip(SKEW_CODES, calib.window_delays(clock, output, spans, keep=4)))
+    spans = [(start + 0.2 * period, end, exit_by) for start, end, exit_by, _ in windows]
+    delay = dict(zip(SKEW_CODES, calib.window_delays(paired, delays, spans, keep=4)))
     full_scale = delay[127] - delay[0]
     lsb = full_scale / 127
     result = {

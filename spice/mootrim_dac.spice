@@ -3,13 +3,13 @@
 
 * ONE OUTPUT
 .subckt mootrim_dac_out out vref gfine dac0 dac1 dac2 dac3 dac4 dac5 vdd vss
-xmb base vref vss vss sky130_fd_pr__nfet_01v8 w=94.5 l=4 ad=27.405 as=27.405 pd=189.58 ps=189.58 $ 47.25 units, the 0.6 I_nom floor
+xmb base vref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 mult=47 m=47 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 47 units, the 0.6 I_nom floor
 xm0 d0 vref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, long for matching
-xm1 d1 vref vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm2 d2 vref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm3 d3 vref vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm4 d4 vref vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xm5 d5 vref vss vss sky130_fd_pr__nfet_01v8 w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xm1 d1 vref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bits built from the bit-0 unit, so every bit runs at its current density
+xm2 d2 vref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm3 d3 vref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 mult=8 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm4 d4 vref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 mult=16 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm5 d5 vref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 mult=32 m=32 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmf df gfine vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fine cell, one unit
 
 * Every branch goes through a switch at the same current density, so the
@@ -28,7 +28,7 @@ cw out vss 20f
 .subckt mootrim_dac iref dac0 dac1 dac2 dac3 dac4 dac5 fine imain ilong ishort vdd vss
 
 * REFERENCE
-xref iref iref vss vss sky130_fd_pr__nfet_01v8 w=28.6 l=4 ad=8.294 as=8.294 pd=57.78 ps=57.78 $ 14.3 units at 20 uA, so I_nom is 110 uA
+xref iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 mult=14 m=14 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 14 units at 20 uA, so a unit is 1.43 uA and I_nom 112 uA
 cwr iref vss 10f
 
 * OUTPUTS
@@ -39,10 +39,10 @@ xshort ishort iref gfine dac0 dac1 dac2 dac3 dac4 dac5 vdd vss mootrim_dac_out
 * FINE REFERENCE
 * The fine gate charges from its own copy of the reference, so that the
 * charging current never disturbs the gate line of the main outputs.
-xfc1 fp iref vss vss sky130_fd_pr__nfet_01v8 w=28.6 l=4 ad=8.294 as=8.294 pd=57.78 ps=57.78 $ 20 uA copy
+xfc1 fp iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 mult=14 m=14 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA copy
 xfp1 fp fp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long for a quiet mirror
 xfp2 vfine fp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xfd vfine vfine vss vss sky130_fd_pr__nfet_01v8 w=28.6 l=4 ad=8.294 as=8.294 pd=57.78 ps=57.78 $ same density as xref
+xfd vfine vfine vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 mult=14 m=14 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same units as xref
 cwf vfine vss 10f
 
 * FINE RAMP

@@ -1,13 +1,38 @@
 * Wire load estimate: 5 fF on every stage node, 10 fF on each gate line and
 * 20 fF on each gated bit line (capacitors named cw*).
 
-* UNIT PAIR
-.subckt mootrim_line_pair node bit bitr vss
-xca node bota sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcb node botb sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+* UNIT GROUP
+* The A and B units of one bit in one stage share a switch whose width grows
+* with the units it serves, so R_on C_u stays the same. Every unit is still
+* its own MIM instance.
+.subckt mootrim_line_unit1 node bit bitr vss
+xca0 node bota sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcb0 node botb sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xsa bota bit vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ R_on C_u 2.8 ps at ss
 xsb botb bitr vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ same as unit A
-.ends mootrim_line_pair
+.ends mootrim_line_unit1
+
+.subckt mootrim_line_unit2 node bit bitr vss
+xca0 node bota sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xca1 node bota sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcb0 node botb sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcb1 node botb sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xsa bota bit vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=0.15 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ two units
+xsb botb bitr vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=0.15 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ same as unit A
+.ends mootrim_line_unit2
+
+.subckt mootrim_line_unit4 node bit bitr vss
+xca0 node bota sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xca1 node bota sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xca2 node bota sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xca3 node bota sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcb0 node botb sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcb1 node botb sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcb2 node botb sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcb3 node botb sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xsa bota bit vss vss sky130_fd_pr__nfet_01v8 w=12.8 l=0.15 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ four units
+xsb botb bitr vss vss sky130_fd_pr__nfet_01v8 w=12.8 l=0.15 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ same as unit A
+.ends mootrim_line_unit4
 
 * STAGE
 .subckt mootrim_line_stage in out pg ng b6 b6r b5 b5r b4 b4r bl blr vdd vss
@@ -17,14 +42,10 @@ xni out in ns vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.5
 xns ns ng vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ l=0.3 against DIBL, V_DS,sat 0.15 V at 0.55 mA, ss
 cw out vss 5f
 
-xu0 out b6 b6r vss mootrim_line_pair
-xu1 out b6 b6r vss mootrim_line_pair
-xu2 out b6 b6r vss mootrim_line_pair
-xu3 out b6 b6r vss mootrim_line_pair
-xu4 out b5 b5r vss mootrim_line_pair
-xu5 out b5 b5r vss mootrim_line_pair
-xu6 out b4 b4r vss mootrim_line_pair
-xu7 out bl blr vss mootrim_line_pair
+xu6 out b6 b6r vss mootrim_line_unit4
+xu5 out b5 b5r vss mootrim_line_unit2
+xu4 out b4 b4r vss mootrim_line_unit1
+xul out bl blr vss mootrim_line_unit1
 .ends mootrim_line_stage
 
 * RANGE GATE
@@ -48,13 +69,18 @@ xtn ibias trackb pg vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.
 xfr1 ibias vddb pf1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ three in series, about 0.5 Mohm
 xfr2 pf1 vddb pf2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ l=20 fails the ss model check
 xfr3 pf2 vddb pf vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfc vddb pf vddb vddb sky130_fd_pr__pfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ MOS capacitor, about 1.7 pF
+* While track is low the filter node is held on the diode too. Charged only
+* through the resistor, it lagged the search by microseconds, and the main
+* line took a bias several codes old when track rose. The starving gates
+* alone make the filter capacitance, about 6 pF.
+xfp ibias track pf vddb sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small: only the filter node's own capacitance
+xfn ibias trackb pf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhp pf trackb pg vddb sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ filtered node onto the gates
 xhn pf track pg vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 cwp pg vss 10f
 
-xpc nd pg vddb vddb sky130_fd_pr__pfet_01v8 w=18.75 l=0.3 ad=5.4375 as=5.4375 pd=38.08 ps=38.08 $ half the diode current
-xnd nd nd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 1:8 to the starving devices
+xpc nd pg vddb vddb sky130_fd_pr__pfet_01v8 w=37.5 l=0.3 ad=10.875 as=10.875 pd=75.58 ps=75.58 $ full diode current, for a faster NMOS gate line
+xnd nd nd vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1:4 to the starving devices
 cwn nd vss 10f
 
 xti trackb track vddb vddb sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -71,24 +97,25 @@ xg6 code6 range r6 vddb vss mootrim_line_and
 xgx extra range rx vddb vss mootrim_line_and
 
 * STAGES
-* The low position carries bit 3 on every other stage, bit 2 on every fourth,
-* bit 1 on stages 3 and 11, bit 0 on stage 7 and the extra unit on stage 15.
+* Each low bit sits on as many odd stages as even ones (bit 0 and the extra
+* unit take one each), so a PMOS to NMOS current mismatch moves rising and
+* falling edges alike.
 xs0 in n1 pg nd code6 r6 code5 r5 code4 r4 code3 r3 vdd vss mootrim_line_stage
 xs1 n1 n2 pg nd code6 r6 code5 r5 code4 r4 code2 r2 vdd vss mootrim_line_stage
-xs2 n2 n3 pg nd code6 r6 code5 r5 code4 r4 code3 r3 vdd vss mootrim_line_stage
-xs3 n3 n4 pg nd code6 r6 code5 r5 code4 r4 code1 r1 vdd vss mootrim_line_stage
+xs2 n2 n3 pg nd code6 r6 code5 r5 code4 r4 code2 r2 vdd vss mootrim_line_stage
+xs3 n3 n4 pg nd code6 r6 code5 r5 code4 r4 code3 r3 vdd vss mootrim_line_stage
 xs4 n4 n5 pg nd code6 r6 code5 r5 code4 r4 code3 r3 vdd vss mootrim_line_stage
-xs5 n5 n6 pg nd code6 r6 code5 r5 code4 r4 code2 r2 vdd vss mootrim_line_stage
-xs6 n6 n7 pg nd code6 r6 code5 r5 code4 r4 code3 r3 vdd vss mootrim_line_stage
-xs7 n7 n8 pg nd code6 r6 code5 r5 code4 r4 code0 r0 vdd vss mootrim_line_stage
+xs5 n5 n6 pg nd code6 r6 code5 r5 code4 r4 code1 r1 vdd vss mootrim_line_stage
+xs6 n6 n7 pg nd code6 r6 code5 r5 code4 r4 code1 r1 vdd vss mootrim_line_stage
+xs7 n7 n8 pg nd code6 r6 code5 r5 code4 r4 code3 r3 vdd vss mootrim_line_stage
 xs8 n8 n9 pg nd code6 r6 code5 r5 code4 r4 code3 r3 vdd vss mootrim_line_stage
 xs9 n9 n10 pg nd code6 r6 code5 r5 code4 r4 code2 r2 vdd vss mootrim_line_stage
-xs10 n10 n11 pg nd code6 r6 code5 r5 code4 r4 code3 r3 vdd vss mootrim_line_stage
-xs11 n11 n12 pg nd code6 r6 code5 r5 code4 r4 code1 r1 vdd vss mootrim_line_stage
+xs10 n10 n11 pg nd code6 r6 code5 r5 code4 r4 code2 r2 vdd vss mootrim_line_stage
+xs11 n11 n12 pg nd code6 r6 code5 r5 code4 r4 code3 r3 vdd vss mootrim_line_stage
 xs12 n12 n13 pg nd code6 r6 code5 r5 code4 r4 code3 r3 vdd vss mootrim_line_stage
-xs13 n13 n14 pg nd code6 r6 code5 r5 code4 r4 code2 r2 vdd vss mootrim_line_stage
-xs14 n14 n15 pg nd code6 r6 code5 r5 code4 r4 code3 r3 vdd vss mootrim_line_stage
-xs15 n15 n16 pg nd code6 r6 code5 r5 code4 r4 extra rx vdd vss mootrim_line_stage
+xs13 n13 n14 pg nd code6 r6 code5 r5 code4 r4 code0 r0 vdd vss mootrim_line_stage
+xs14 n14 n15 pg nd code6 r6 code5 r5 code4 r4 extra rx vdd vss mootrim_line_stage
+xs15 n15 n16 pg nd code6 r6 code5 r5 code4 r4 code3 r3 vdd vss mootrim_line_stage
 
 * OUTPUT BUFFER
 xbp1 nb n16 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about one stage's input load

@@ -113,25 +113,12 @@ def test_wander_needs_three_hold_intervals():
     assert code_wander(events, 0.0, 3 * 64 * PERIOD, PERIOD) == 0
 
 
-def test_window_delays_average_the_last_edges():
+def test_window_delays_average_the_last_clean_edges():
     t_in = np.arange(24) * PERIOD
-    delay = np.where(t_in < 12 * PERIOD, 2.2e-9, 4.2e-9)
-    delay[0] = 3.0e-9
-    delay[12] = 3.0e-9
-    t_out = (t_in + delay)[:22]
-    windows = [(0, 12 * PERIOD), (12 * PERIOD, 24 * PERIOD)]
-    np.testing.assert_allclose(window_delays(t_in, t_out, windows), [2.2e-9, 4.2e-9])
-
-
-def test_window_delays_fail_on_short_window():
-    t_in = np.arange(10) * PERIOD
-    t_out = t_in + 1e-9
-    with pytest.raises(ValueError):
-        window_delays(t_in, t_out, [(0, 3 * PERIOD)])
-    with pytest.raises(ValueError):
-        window_delays(t_in, t_in + 3.5 * PERIOD, [(0, 6 * PERIOD)])
-    with pytest.raises(ValueError):
-        window_delays(t_in, t_out[:8], [(6 * PERIOD, 10 * PERIOD)])
+    delay = np.where(t_in < 12 * PERIOD, 1.1 * PERIOD, 2.1 * PERIOD)
+    delay[12] = 1.6 * PERIOD
+    windows = [(0.2 * PERIOD, 12 * PERIOD, 12 * PERIOD), (12.2 * PERIOD, 20 * PERIOD, 40 * PERIOD)]
+    np.testing.assert_allclose(window_delays(t_in, delay, windows), [1.1 * PERIOD, 2.1 * PERIOD])
 
 
 def test_window_delays_drop_edges_still_in_flight():
@@ -139,5 +126,15 @@ def test_window_delays_drop_edges_still_in_flight():
     delay = np.where(t_in < 6 * PERIOD, 1.5 * PERIOD, 2.1 * PERIOD)
     # edge 5 leaves after the code change at 6 periods and reads both codes
     delay[5] = 1.7 * PERIOD
-    t_out = (t_in + delay)[:10]
-    np.testing.assert_allclose(window_delays(t_in, t_out, [(0, 6 * PERIOD)], keep=3), [1.5 * PERIOD])
+    got = window_delays(t_in, delay, [(0, 6 * PERIOD, 6 * PERIOD)], keep=3)
+    np.testing.assert_allclose(got, [1.5 * PERIOD])
+
+
+def test_window_delays_fail_on_short_window():
+    t_in = np.arange(10) * PERIOD
+    with pytest.raises(ValueError):
+        window_delays(t_in, np.full(10, 1e-9), [(0, 3 * PERIOD, 3 * PERIOD)])
+    with pytest.raises(ValueError):
+        window_delays(t_in, np.full(10, 3.5 * PERIOD), [(0, 6 * PERIOD, 6 * PERIOD)])
+    with pytest.raises(ValueError):
+        window_delays(t_in, np.full(9, 1e-9), [(0, 6 * PERIOD, 6 * PERIOD)])

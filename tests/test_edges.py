@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from mootrim.edges import crossings, pair_by_index, transition_times
+from mootrim.edges import crossings, pair_after_marker, pair_by_index, transition_times
 
 
 def triangle():
@@ -87,3 +87,37 @@ def test_transition_times_reject_bad_levels_and_flat_signals():
         transition_times(t, np.zeros_like(v), 0.36, 1.44, "rise")
     with pytest.raises(ValueError):
         transition_times(t, v, 0.36, 1.44, "both")
+
+
+def marked_clock(count=20, gap=3):
+    edges = np.arange(count) * 2e-9
+    return np.delete(edges, gap)
+
+
+def test_marker_pairs_delays_over_two_periods():
+    t_in = marked_clock()
+    t_out = t_in[1:] + 4.6e-9              # first pulse lost at start-up
+    t_out = t_out[t_out < t_in[-1]]
+    paired, delays = pair_after_marker(t_in, t_out, 2e-9)
+    np.testing.assert_allclose(delays, 4.6e-9)
+    assert paired[0] == pytest.approx(8e-9)
+
+
+def test_marker_tells_one_period_apart():
+    t_in = marked_clock()
+    for delay in (3.1e-9, 5.1e-9):
+        t_out = t_in + delay
+        _, delays = pair_after_marker(t_in, t_out[t_out < t_in[-1] + 1e-9], 2e-9)
+        np.testing.assert_allclose(delays, delay)
+
+
+def test_marker_fails_without_gap_or_on_a_lost_pulse():
+    t_in = np.arange(20) * 2e-9
+    with pytest.raises(ValueError, match="missing input pulse"):
+        pair_after_marker(t_in, t_in + 1e-9, 2e-9)
+    marked = marked_clock()
+    lost = np.delete(marked + 1e-9, 12)
+    with pytest.raises(ValueError):
+        pair_after_marker(marked, lost, 2e-9)
+    with pytest.raises(ValueError, match="never reached"):
+        pair_after_marker(marked, marked[:3] + 1e-9, 2e-9)

@@ -6,7 +6,7 @@ from mootrim.whole import figures, mean_power, skew_code, skew_windows
 VDD = 1.8
 PERIOD = 2e-9
 STEP = 2e-12
-D0 = 2.2e-9
+D0 = 2.9e-9
 LSB = PERIOD / 128 * 1.01     # full scale 1% long
 CARRY = 0.3                   # extra LSB on the 63 to 64 step
 RELEASE = 10.5e-9
@@ -29,11 +29,11 @@ def ramp(t, times, rise, fall, start_high=False):
 
 def skew_at(time):
     k = (time - WINDOW0) / PERIOD
-    if k < 6:
+    if k < 8:
         return 0
-    if k < 12:
+    if k < 16:
         return 63
-    if k < 18:
+    if k < 24:
         return 64
     return 127
 
@@ -45,10 +45,11 @@ def delay_of(code):
 def table(code_steps, cycles=272):
     end = RELEASE + cycles * PERIOD
     t = np.arange(0.0, end, STEP)
-    rising = np.arange(0.5e-9, end - 4 * PERIOD, PERIOD)
+    # pulse 2 is left out as the pairing marker, and pulse 0 is lost in the line
+    rising = np.delete(np.arange(0.5e-9, end - 4 * PERIOD, PERIOD), 2)
     clock_times = np.sort(np.concatenate((rising, rising + PERIOD / 2)))
     out_times = np.sort(np.concatenate([[edge + delay_of(skew_at(edge)), edge + PERIOD / 2 + delay_of(skew_at(edge))]
-                                         for edge in rising]))
+                                         for edge in rising[1:]]))
     data = {"time": t}
     data["clk_in"] = ramp(t, clock_times, 20e-12, 20e-12)
     data["out"] = ramp(t, out_times, RISE, FALL)
@@ -64,7 +65,7 @@ def table(code_steps, cycles=272):
     for bit in range(6):
         data[f"dac{bit}"] = np.where((code >> bit) & 1, VDD, 0.0)
 
-    changes = WINDOW0 + PERIOD * np.array([6, 12, 18])
+    changes = WINDOW0 + PERIOD * np.array([8, 16, 24])
     data["code0"] = ramp(t, changes, 50e-12, 50e-12)
     data["code6"] = ramp(t, changes[1:2], 50e-12, 50e-12)
     data["vline#branch"] = np.full(t.shape, -1e-3)
@@ -114,7 +115,7 @@ def test_fine_duty(result):
 
 
 def test_code_move_inside_a_window_fails():
-    steps = SAR + [(WINDOW0 + 9 * PERIOD, 41)]
+    steps = SAR + [(WINDOW0 + 11 * PERIOD, 41)]
     with pytest.raises(ValueError, match="moved"):
         figures(table(steps, cycles=100), VDD)
 
