@@ -8,7 +8,7 @@ rtrack track_source track 1k
 
 * BIAS STEP
 * Each line steps from its lock current by 16 DAC codes (22 uA) at 10 ns.
-.param ilock = {vdd < 1.7 ? 146u : vdd > 1.9 ? 86u : 102.6u}
+.param ilock = {vdd < 1.7 ? 156.4u : vdd > 1.9 ? 91.9u : 109.8u}
 ifiltered ibias_filtered 0 pwl(0 {ilock} 10n {ilock} 10.1n {ilock + 22u})
 ifast ibias_fast 0 pwl(0 {ilock} 10n {ilock} 10.1n {ilock + 22u})
 xfiltered 0 out_filtered 0 0 0 0 0 0 0 0 0 track ibias_filtered vdd vddb 0 mootrim_line

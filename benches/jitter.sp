@@ -1,7 +1,7 @@
 mootrim random jitter estimate at code 127
 
 * Lock current of the DAC at each corner, from the survey
-.param ilock = {vdd < 1.7 ? 146u : vdd > 1.9 ? 86u : 102.6u}
+.param ilock = {vdd < 1.7 ? 156.4u : vdd > 1.9 ? 91.9u : 109.8u}
 
 * SUPPLIES AND INPUT
 vdd vdd 0 {vdd}

@@ -26,7 +26,7 @@ rc6 c6_source c6 1k
 * Each line takes the lock current of its corner from the survey. The second
 * line carries a known 20 fF on the same node, which turns the delay per unit
 * into an equivalent capacitance.
-.param ilock = {vdd < 1.7 ? 146u : vdd > 1.9 ? 86u : 102.6u}
+.param ilock = {vdd < 1.7 ? 156.4u : vdd > 1.9 ? 91.9u : 109.8u}
 ibias ibias 0 {ilock}
 xline in out c0 0 0 0 c4 c5 c6 0 0 0 ibias vdd vddb 0 mootrim_line
 ical ibias_cal 0 {ilock}

@@ -134,6 +134,29 @@ Threshold from an unsaved node
    ``dac_step`` took its half-supply threshold from ``v(vdd)`` without saving
    it and failed after its whole transient.
 
+Bias filter node left behind
+   While ``track`` was low the filter node charged from the diode only
+   through the 0.5 MOhm filter resistor and its 1.7 pF capacitor, so it lagged
+   the search by microseconds. When ``locked`` rose, the main line took a
+   bias several codes old, its full scale came out 3.6% short in the slow
+   range, and at code 127 it lost clock pulses. The filter node is now held
+   on the diode while ``track`` is low, and the starving gates alone make the
+   filter capacitance (tau 4.6 us).
+
+Keeper on off groups
+   A 200 kOhm keeper from each off group's bottom plate to mid-rail was tried
+   against the history of floating plates. Each keeper loaded its group by
+   about 4 ps, so the delay of a code depended on how many groups were off
+   (the 63 to 64 step grew to 125 ps). It was removed; the history effect
+   stays open.
+
+Replica bias too slow
+   The starving gates of one line hold about 6 pF, and the diodes carry about
+   100 uA, so the replica bias settles with a tau of 4 to 9 ns against the
+   1.5 ns budget. The NMOS gate line now takes the full diode current instead
+   of half. The rest stays open, because four times the diode current does
+   not fit the power budget.
+
 Whole-circuit benches
 ---------------------
 

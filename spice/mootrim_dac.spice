@@ -28,7 +28,7 @@ cw out vss 20f
 .subckt mootrim_dac iref dac0 dac1 dac2 dac3 dac4 dac5 fine imain ilong ishort vdd vss
 
 * REFERENCE
-xref iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 mult=14 m=14 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 14 units at 20 uA, so a unit is 1.43 uA and I_nom 112 uA
+xref iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 mult=13 m=13 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 13 units at 20 uA, so a unit is 1.54 uA and I_nom 121 uA
 cwr iref vss 10f
 
 * OUTPUTS
@@ -39,10 +39,10 @@ xshort ishort iref gfine dac0 dac1 dac2 dac3 dac4 dac5 vdd vss mootrim_dac_out
 * FINE REFERENCE
 * The fine gate charges from its own copy of the reference, so that the
 * charging current never disturbs the gate line of the main outputs.
-xfc1 fp iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 mult=14 m=14 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA copy
+xfc1 fp iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 mult=13 m=13 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA copy
 xfp1 fp fp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long for a quiet mirror
 xfp2 vfine fp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xfd vfine vfine vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 mult=14 m=14 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same units as xref
+xfd vfine vfine vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 mult=13 m=13 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same units as xref
 cwf vfine vss 10f
 
 * FINE RAMP

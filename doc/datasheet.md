@@ -58,4 +58,30 @@ SURVEY
 
 ## Known limitations
 
-LIMITATIONS
+These are open in the first build and are listed in `signoff/pending` where a
+row of the specification depends on them.
+
+- The replica bias settles with a time constant of 4 to 9 ns (`bias_filter`,
+  track low), against the 1.5 ns that lets a DAC write settle before the next
+  launch four periods later. `dac_step` reads a residual of 1.8 to 3.2 codes
+  at the first launch after a write, so early search decisions can be wrong
+  and tracking then walks the rest of the way at one code per 64 periods.
+- An off unit's bottom plate floats. Its level, and so its residual
+  capacitance, depends on the node's state when the unit was switched off,
+  and it settles over many periods. The delay after a skew-code change
+  therefore depends on the code's history for a while, which shows as DNL at
+  codes that switch many units off (the 63 to 64 carry most of all). A
+  keeper of about 200 kOhm to mid-rail on each off group was tried and
+  removed, because it loaded each off group by about 4 ps and made the step
+  depend on how many groups were off.
+- The code-0 delay D0 is 1.4 periods at tt and 2.1 at ff, against the plan's
+  1.1, because both starving devices fight while a slow input crosses the
+  middle. It stays inside the 2.5-period budget for `late` to settle before
+  `cal_clk`.
+- The `fine` current rises with a time constant of 76 to 160 ns and falls
+  with about 7 ns, where 20 to 40 ns was meant, and its fall couples a kick
+  of up to 6 LSB onto the DAC outputs for a few ns (`fine_ramp`).
+- The jitter estimate from `.noise` is 4 to 6 ps, far above the 0.5 ps
+  stretch figure. Most of it is bias noise integrated from 10 kHz.
+- All 128 codes of `lin` take about 20 CPU minutes a sample, so the
+  linearity rows run under `make lin` and not in CI.
