@@ -15,7 +15,17 @@ def main(argv=None):
 
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     data = waves.read_table(run / args.table)
-    for name, value in whole.figures(data, float(os.environ["SIGNOFF_VDD"]), args.wander).items():
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    figures = whole.lock_figures(data, vdd, args.wander)
+
+    # A clock path that loses pulses leaves its figures unprinted, so their
+    # rows fail with no value while the loop's own figures still count
+    try:
+        figures.update(whole.output_figures(data, vdd, args.wander))
+    except ValueError as error:
+        print(f"clock path not measured: {error}", file=sys.stderr)
+
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
 

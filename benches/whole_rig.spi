@@ -1,5 +1,4 @@
-* Whole-circuit rig shared by the whole and whole_slow decks. The deck sets
-* period, range_level and stop_cycles before including it.
+* The including deck sets period and range_level.
 
 .include $ROOT/spice/mootrim.spice
 

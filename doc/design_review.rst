@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any circuit work by reviewers who had only the
-specification and the plan. Each fault below was shown with a worked case, and
-the plan was changed before sizing. A second round of cases was worked through
-later against the same plan. The last column names the test or run in this
-project that covers the row.
+The plan was reviewed against the specification before any circuit work.
+Each fault below was shown with a worked case, and the plan was changed before
+sizing. The last column names the test or run in
+this project that covers the row. Where the first build still misses a row,
+the status below the table says so.
 
 .. list-table::
    :header-rows: 1
@@ -85,6 +85,29 @@ project that covers the row.
      - medium
      - CPU time of every bench is recorded from the CI run.
      - bench table in the README
+
+Status after the first build
+----------------------------
+
+- R1: the main bias filter holds with tau 4.6 us (``bias_filter`` at tt).
+  Its hand-over at lock was broken at first and is fixed (see the design
+  failures).
+- R2: still open. The replica bias settles with tau 4 to 9 ns, and
+  ``dac_step`` reads a residual of 1.8 to 3.2 codes at the first launch
+  after a write. Four times the diode current would meet it but does not fit
+  the power budget, so the bias needs another structure.
+- R4: ``stage_dc`` shows no dead band at ss, but the starving devices'
+  saturation voltage at 1.4 I_nom is 155 to 250 mV, above the 150 mV aim.
+- R6: the unit switch has R_on C_u of 2.8 ps at ss. D0 came out at 1.4 to
+  2.1 periods, longer than planned, and stays inside the 2.5-period budget.
+- R7: the survey puts every signed-off corner and both crossed combinations
+  inside the DAC.
+- R8: the estimate is 4 to 6 ps, far above the stretch figure.
+- R9: one ``lin`` sample takes about 20 CPU minutes, so ``lin`` runs under
+  ``make lin`` and its rows stay pending.
+
+Second round
+------------
 
 A second round of cases was worked through the same plan by reading it, with
 no simulation. Each case below held for the plan.

@@ -47,18 +47,14 @@ def mean_power(t, current, vdd, start, end):
     return -vdd * charge / (t[inside][-1] - t[inside][0])
 
 
-def figures(data, vdd, wander=False):
-    """Whole-circuit figures from a table with the vectors that the whole decks write."""
+def lock_figures(data, vdd, wander=False):
+    """Figures of the calibration loop, taken from the DAC code pins alone."""
     t = data["time"]
     half = vdd / 2
-
-    # EDGES
     clock = edges.crossings(t, data["clk_in"], half, "rise")
-    output = edges.crossings(t, data["out"], half, "rise")
     if clock.size < 8:
         raise ValueError("too few clock edges")
     period = float(np.median(np.diff(clock)))
-    paired, delays = edges.pair_after_marker(clock, output, period)
     release = edges.crossings(t, data["rst_n"], half, "rise")
     locked = edges.crossings(t, data["locked"], half, "rise")
     if release.size != 1:
@@ -67,18 +63,41 @@ def figures(data, vdd, wander=False):
         raise ValueError(f"locked rose {locked.size} times")
     release, locked = release[0], locked[0]
 
-    # DAC CODE
-    code = calib.decode_code([data[f"dac{bit}"] for bit in range(6)], vdd)
     # The logic's output cells differ by up to a few hundred ps, so codes
     # held for under a quarter period are passing states, not writes
+    code = calib.decode_code([data[f"dac{bit}"] for bit in range(6)], vdd)
     events = calib.code_events(t, code, min_hold=period / 4)
+
+    # The loop has settled on the code it holds at the end of the run
+    final = int(events[1][-1])
+    result = {
+        "settle_cycles": calib.settle_cycles(events, release, locked, final, period),
+        "lock_code": final,
+        "lock_margin": calib.lock_margin(final),
+        "sar_code": int(code[np.searchsorted(t, locked)]),
+    }
+    if wander:
+        result["fine_duty"] = float(np.mean(data["fine"][t >= locked] > half))
+        result["code_wander"] = calib.code_wander(events, locked, t[-1], period, HOLD_PERIODS)
+    return result
+
+
+def output_figures(data, vdd, wander=False):
+    """Figures of the clock path, from the skew-code windows after lock."""
+    t = data["time"]
+    half = vdd / 2
+    clock = edges.crossings(t, data["clk_in"], half, "rise")
+    output = edges.crossings(t, data["out"], half, "rise")
+    period = float(np.median(np.diff(clock)))
+    locked = edges.crossings(t, data["locked"], half, "rise")[0]
+    code = calib.decode_code([data[f"dac{bit}"] for bit in range(6)], vdd)
 
     # SKEW-CODE WINDOWS
     windows = skew_windows(t, skew_code(data["code0"], data["code6"], vdd), period)
     if windows[0][0] < locked:
         raise ValueError(f"windows start at {windows[0][0]:.4g} s, before lock at {locked:.4g} s")
-    window_codes = []
     # The last clean edge of a window leaves at most a few periods after its end
+    window_codes = []
     for start, end, exit_by, _ in windows:
         held = code[(t >= start) & (t <= min(exit_by, end + 4 * period))]
         if held.min() != held.max():
@@ -86,9 +105,9 @@ def figures(data, vdd, wander=False):
         window_codes.append(int(held[0]))
     if len(set(window_codes)) != 1:
         raise ValueError(f"DAC code differs between windows: {window_codes}")
-    final = window_codes[0]
 
     # Code pins settle within a fifth of a period of each change
+    paired, delays = edges.pair_after_marker(clock, output, period)
     spans = [(start + 0.2 * period, end, exit_by) for start, end, exit_by, _ in windows]
     delay = dict(zip(SKEW_CODES, calib.window_delays(paired, delays, spans, keep=4)))
     full_scale = delay[127] - delay[0]
@@ -98,10 +117,7 @@ def figures(data, vdd, wander=False):
         "fs_err_pct": (full_scale / (127 / 128 * period) - 1) * 100,
         "carry_dnl_lsb": abs((delay[64] - delay[63]) / lsb - 1.0),
         "d0_ns": delay[0] * 1e9,
-        "settle_cycles": calib.settle_cycles(events, release, locked, final, period),
-        "lock_code": final,
-        "lock_margin": calib.lock_margin(final),
-        "sar_code": int(code[np.searchsorted(t, locked)]),
+        "window_code": window_codes[0],
     }
 
     # OUTPUT EDGE
@@ -110,16 +126,13 @@ def figures(data, vdd, wander=False):
         edges.transition_times(t[steady], data["out"][steady], 0.2 * vdd, 0.8 * vdd, kind).max()
         for kind in ("rise", "fall"))
 
+    # POWER AT CODE 127
+    # Taken only here, because a line that loses pulses draws too little
     if wander:
-        # POWER AT CODE 127
         start = windows[3][0] + 8 * period
         end = start + period * np.floor((t[-1] - start) / period - 1)
         parts = {name: mean_power(t, data[column], vdd, start, end) for name, column in SUPPLIES.items()}
         for name, value in parts.items():
             result[f"power_{name}_mw"] = value * 1e3
         result["power_mw"] = sum(parts.values()) * 1e3
-
-        # TRACKING AFTER LOCK
-        result["fine_duty"] = float(np.mean(data["fine"][t >= locked] > half))
-        result["code_wander"] = calib.code_wander(events, locked, t[-1], period, HOLD_PERIODS)
     return result

@@ -48,7 +48,7 @@ cwf vfine vss 10f
 * FINE RAMP
 xfi fineb fine vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfj fineb fine vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xru vfine fine gfine vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel resistor, sets tau with xcf
+xru vfine fine gfine vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ resistor, sets tau with xcf; shorter than xrd because its source sits near 0.7 V
 xrd gfine fineb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same for the fall
 xcf vdd gfine vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ inverted PMOS capacitor, about 0.14 pF
 cwg gfine vss 10f

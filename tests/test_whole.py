@@ -1,7 +1,13 @@
 import numpy as np
 import pytest
 
-from mootrim.whole import figures, mean_power, skew_code, skew_windows
+from mootrim.whole import lock_figures, mean_power, output_figures, skew_code, skew_windows
+
+
+def figures(data, vdd, wander=False):
+    result = lock_figures(data, vdd, wander)
+    result.update(output_figures(data, vdd, wander))
+    return result
 
 VDD = 1.8
 PERIOD = 2e-9
@@ -148,3 +154,20 @@ def test_mean_power_sign_and_size():
     assert mean_power(t, np.full(t.shape, -2e-3), 1.8, 0, 10e-9) == pytest.approx(3.6e-3)
     with pytest.raises(ValueError):
         mean_power(t, np.zeros_like(t), 1.8, 0, 0.05e-9)
+
+
+def test_settling_counts_a_walk_after_lock():
+    steps = SAR + [(LOCKED + 64 * PERIOD, 41), (LOCKED + 128 * PERIOD, 42), (LOCKED + 192 * PERIOD, 43)]
+    result = lock_figures(table(steps), VDD, wander=True)
+    assert result["lock_code"] == 43
+    assert result["settle_cycles"] == pytest.approx(62 + 128, abs=0.05)
+    assert result["code_wander"] == 3
+
+
+def test_lost_pulses_stop_only_the_clock_path():
+    data = table(SAR)
+    late = data["time"] > WINDOW0 + 20 * PERIOD
+    data["out"] = np.where(late, 0.0, data["out"])
+    assert lock_figures(data, VDD)["lock_code"] == 40
+    with pytest.raises(ValueError):
+        output_figures(data, VDD)

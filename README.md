@@ -49,7 +49,13 @@ off. SIGNOFF OPEN means that everything that failed is listed in
 the typical corner, and `make sweep` records the crossed supply and MIM
 corners.
 
-BENCH_TABLE
+## Benches
+
+Every bench runs at the three corners of the specification (tt_27C_1v80,
+ss_n40C_1v62, ff_105C_1v98) unless the table says otherwise. CPU times are
+from the run named under the results table.
+
+BENCH_ROWS
 
 ## Files
 
