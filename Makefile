@@ -6,7 +6,7 @@ LONG      := benches/long.toml
 CORNER    ?= tt_27C_1v80
 CORNERS   := tt_27C_1v80 ss_n40C_1v62 ff_105C_1v98
 
-.PHONY: all sim test pytest signoff lin sweep clean
+.PHONY: all sim test pytest signoff blocks lin sweep clean
 
 all: $(COSIM_LIB)
 
@@ -34,6 +34,15 @@ pytest: all
 
 signoff: all
 	signoff run $(CONFIG)
+
+# BLOCK BENCHES
+# No locked row reads them, so signoff run leaves them out; they back the
+# budgets of the design review.
+BLOCK_BENCHES := stage_dc stage_units bias_filter dac_step dac_dnl fine_ramp jitter rx launch arbiter driver
+
+blocks: all
+	for bench in $(BLOCK_BENCHES); do for corner in $(CORNERS); do \
+		signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; done
 
 # LONG RUNS
 # All 128 codes on transistors take about 25 CPU minutes a sample, so the

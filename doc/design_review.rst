@@ -104,7 +104,12 @@ Status after the first build
   inside the DAC.
 - R8: the estimate is 4 to 6 ps, far above the stretch figure.
 - R9: one ``lin`` sample takes about 20 CPU minutes, so ``lin`` runs under
-  ``make lin`` and its rows stay pending.
+  ``make lin`` and its rows stay pending. Each whole-circuit run takes about
+  30 minutes, and the whole of CI 31 minutes on eight cores.
+- S1: the ``fine`` input is built and its current rises with tau 20 to 39 ns.
+  In the fast range the decisions after lock are still one-sided, because
+  tracking is still climbing from a search result that R2 leaves 3 to 8 codes
+  low, so the duty could not be judged yet.
 
 Second round
 ------------

@@ -157,6 +157,14 @@ Replica bias too slow
    of half. The rest stays open, because four times the diode current does
    not fit the power budget.
 
+Slow rise of the fine current
+   The fine cell's gate charged through an L=6 device whose source sits near
+   0.7 V, so the fine current rose with a tau of 76 to 160 ns and fell with
+   7 ns. Inside the loop the decisions stayed late while the fine current
+   crept up, and tracking walked three codes past the balance in 400 ns (a
+   code wander of 3 at tt and ss). That device is now L=1, and the rise
+   takes 20 to 39 ns.
+
 Whole-circuit benches
 ---------------------
 

@@ -45,7 +45,30 @@ must rise. The first `cal_clk` comes on the seventh clock edge after reset
 release, so the last search step lands near cycle 55 and `locked` near
 cycle 63.
 
-CHARACTERISTICS
+## Characteristics
+
+From `signoff run signoff/mootrim.toml` on 2026-12-20, schematic. "lost"
+means that the main line dropped clock pulses at code 127, so the figure
+could not be measured.
+
+| figure | condition | tt_27C_1v80 | ss_n40C_1v62 | ff_105C_1v98 | source |
+|---|---|---|---|---|---|
+| full scale | fast range, 127/128 of 2 ns is 1.984 ns | lost | 1.985 ns | lost | schematic |
+| full scale | slow range, 127/128 of 4 ns is 3.969 ns | 3.655 ns | 3.949 ns | 3.276 ns | schematic |
+| carry DNL, 63 to 64, clock pin to output | fast range | lost | 0.94 LSB | lost | schematic |
+| carry DNL, 63 to 64 | slow range | 0.95 LSB | 0.80 LSB | 0.85 LSB | schematic |
+| calibration settling from reset | fast range | 182.6 cycles | 182.7 cycles | 62.6 cycles | schematic |
+| calibration settling from reset | slow range | 62.4 cycles | 62.5 cycles | 62.4 cycles | schematic |
+| lock code, end of run | fast range | 18 | 42 | 16 | schematic |
+| lock code | slow range | 23 | 47 | 14 | schematic |
+| output edge, 20 to 80% | into `sky130_fd_sc_hd__buf_4` and 10 fF | lost | 34.6 ps | lost | schematic |
+| output edge, 20 to 80% | slow range | 27.3 ps | 34.6 ps | 24.4 ps | schematic |
+| power, code 127, 500 MHz | main line, replicas, bias, rest | lost | 3.55, 0.71, 1.35, 0.43 mW (6.04 mW) | lost | schematic |
+| random jitter at code 127 | estimate from `.noise` | 3.70 to 5.52 ps over the corners, highest at ff | | | schematic |
+
+The run reports the jitter stretch row as a range only. Earlier `signoff sim`
+runs of the same bench split it into a line part of 2.1 to 3.1 ps and a bias
+part of 3.4 to 5.3 ps.
 
 ## Bias current survey
 
@@ -54,7 +77,19 @@ outputs, built from one 2 by 4 um unit device. I_nom was chosen from a survey
 of one line at a fixed bias (`benches/survey.py`), which finds the current at
 which 128 units equal 2 ns in each case. All five cases lock inside the DAC.
 
-SURVEY
+| case | current needed | D0 at that current | lock code |
+|---|---|---|---|
+| tt, 27 C, 1.80 V | 109.8 uA | 2.91 ns | 24.3 |
+| ss, -40 C, 1.62 V | 156.4 uA | 2.42 ns | 56.9 |
+| ff, 105 C, 1.98 V | 91.9 uA | 4.15 ns | 11.9 |
+| ff devices, MIM high, 105 C, 1.98 V | 154.6 uA | 2.51 ns | 52.2 |
+| ss devices, MIM low, -40 C, 1.62 V | 82.0 uA | 3.54 ns | 7.3 |
+
+I_nom is 121 uA at tt (20 uA into 13 reference units, 47 units of floor and
+63 units of code). The figures are from the same run. The whole circuit locks
+lower than the survey predicts (23 against 24.3 at tt and 47 against 56.9 at
+ss in the slow range), because the survey drives one line alone with an ideal
+current and a sharp edge.
 
 ## Known limitations
 
@@ -78,9 +113,9 @@ row of the specification depends on them.
   1.1, because both starving devices fight while a slow input crosses the
   middle. It stays inside the 2.5-period budget for `late` to settle before
   `cal_clk`.
-- The `fine` current rises with a time constant of 76 to 160 ns and falls
-  with about 7 ns, where 20 to 40 ns was meant, and its fall couples a kick
-  of up to 6 LSB onto the DAC outputs for a few ns (`fine_ramp`).
+- The `fine` current rises with a time constant of 20 to 39 ns but falls
+  with about 7 to 9 ns, and its fall couples a kick of up to 1 LSB onto the
+  DAC outputs for a few ns (`fine_ramp`).
 - The jitter estimate from `.noise` is 4 to 6 ps, far above the 0.5 ps
   stretch figure. Most of it is bias noise integrated from 10 kHz.
 - All 128 codes of `lin` take about 20 CPU minutes a sample, so the
