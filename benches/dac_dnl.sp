@@ -1,139 +1,121 @@
-mootrim DAC transfer over all codes
+mootrim DAC transfer over every code and sub-step
 
 * SUPPLIES AND REFERENCE
 vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
 iref vdd iref 20u
 
 * CODE PINS
-* The code is set by alter between operating points, one per code.
-vd0 d0_source 0 0
-vd1 d1_source 0 0
-vd2 d2_source 0 0
-vd3 d3_source 0 0
-vd4 d4_source 0 0
-vd5 d5_source 0 0
-vfine fine_source 0 0
+* The code and the sub-step are two swept levels, split into bits by the
+* bench.
+vcode code 0 0
+vsub sub 0 0
+bd0 d0_source 0 v = {vdd}*(floor((v(code) + 0.5)/1) - 2*floor((v(code) + 0.5)/2))
+bd1 d1_source 0 v = {vdd}*(floor((v(code) + 0.5)/2) - 2*floor((v(code) + 0.5)/4))
+bd2 d2_source 0 v = {vdd}*(floor((v(code) + 0.5)/4) - 2*floor((v(code) + 0.5)/8))
+bd3 d3_source 0 v = {vdd}*(floor((v(code) + 0.5)/8) - 2*floor((v(code) + 0.5)/16))
+bd4 d4_source 0 v = {vdd}*(floor((v(code) + 0.5)/16) - 2*floor((v(code) + 0.5)/32))
+bd5 d5_source 0 v = {vdd}*(floor((v(code) + 0.5)/32) - 2*floor((v(code) + 0.5)/64))
+bf0 f0_source 0 v = {vdd}*(floor((v(sub) + 0.5)/1) - 2*floor((v(sub) + 0.5)/2))
+bf1 f1_source 0 v = {vdd}*(floor((v(sub) + 0.5)/2) - 2*floor((v(sub) + 0.5)/4))
+bf2 f2_source 0 v = {vdd}*(floor((v(sub) + 0.5)/4) - 2*floor((v(sub) + 0.5)/8))
 rd0 d0_source dac0 1k
 rd1 d1_source dac1 1k
 rd2 d2_source dac2 1k
 rd3 d3_source dac3 1k
 rd4 d4_source dac4 1k
 rd5 d5_source dac5 1k
-rfine fine_source fine 1k
+rf0 f0_source fine0 1k
+rf1 f1_source fine1 1k
+rf2 f2_source fine2 1k
 
 * LOADS
-* Each output sinks from a copy of the line's bias diode, the only DC path
-* at the line's ibias pin, through an ammeter.
+* Each output sinks from the input diode of a line bias block through an
+* ammeter. The replica output feeds two of them in parallel.
 vmain load_main imain 0
-vlong load_long ilong 0
-vshort load_short ishort 0
-xload_main load_main load_main vdd vdd sky130_fd_pr__pfet_01v8 w=37.5 l=0.3 ad=10.875 as=10.875 pd=75.58 ps=75.58 $ as the line's diode
-xload_long load_long load_long vdd vdd sky130_fd_pr__pfet_01v8 w=37.5 l=0.3 ad=10.875 as=10.875 pd=75.58 ps=75.58 $ as the line's diode
-xload_short load_short load_short vdd vdd sky130_fd_pr__pfet_01v8 w=37.5 l=0.3 ad=10.875 as=10.875 pd=75.58 ps=75.58 $ as the line's diode
+vrep load_rep irep 0
+xload_main load_main load_main vddb vddb sky130_fd_pr__pfet_01v8 w=37.5 l=0.3 ad=10.875 as=10.875 pd=75.58 ps=75.58
+xload_rep_a load_rep load_rep vddb vddb sky130_fd_pr__pfet_01v8 w=37.5 l=0.3 ad=10.875 as=10.875 pd=75.58 ps=75.58
+xload_rep_b load_rep load_rep vddb vddb sky130_fd_pr__pfet_01v8 w=37.5 l=0.3 ad=10.875 as=10.875 pd=75.58 ps=75.58
 
-xdac iref dac0 dac1 dac2 dac3 dac4 dac5 fine imain ilong ishort vdd 0 mootrim_dac
+xdac iref dac0 dac1 dac2 dac3 dac4 dac5 fine0 fine1 fine2 imain irep vdd 0 mootrim_dac
 
 .control
 set num_threads=1
-op
-let supply_value = v(vdd)
-set supply = $&supply_value
+save i(vmain) i(vrep) i(vdd) v(imain) v(irep)
 
-* Every op opens a new plot, so the results are kept in the const plot.
-setplot const
-let main = vector(64)
-let long = vector(64)
-let short = vector(64)
+* ALL CODES AND SUB-STEPS
+* The code runs inside the sub-step, so entry 64 sub + code holds the
+* current at that code and sub-step, and every slice below is contiguous.
+dc vcode 0 63 1 vsub 0 7 1
+let main = i(vmain)
+let rep = i(vrep)
 
-* ALL 64 CODES
-let k = 0
-while k < 64
-  let b = 0
-  while b < 6
-    let level = (floor(k/2^b) - 2*floor(k/2^(b+1)))*$supply
-    set level = $&level
-    set b = $&b
-    alter vd$b dc = $level
-    let b = b + 1
-  end
-  op
-  let main[k] = i(vmain)
-  let long[k] = i(vlong)
-  let short[k] = i(vshort)
-  setplot const
-  let k = k + 1
-end
-
-* LINEARITY
+* SIX-BIT CODE
 let lsb = (main[63] - main[0])/63
-let lsb_long = (long[63] - long[0])/63
-let lsb_short = (short[63] - short[0])/63
-let step_main = (main[1,63] - main[0,62])/lsb
-let step_long = (long[1,63] - long[0,62])/lsb_long
-let step_short = (short[1,63] - short[0,62])/lsb_short
-let dnl = vector(3)
-let dnl[0] = vecmax(abs(step_main - 1))
-let dnl[1] = vecmax(abs(step_long - 1))
-let dnl[2] = vecmax(abs(step_short - 1))
-let dnl_lsb = vecmax(dnl)
-let inl = vector(3)
-let inl[0] = vecmax(abs((main - main[0])/lsb - vector(64)))
-let inl[1] = vecmax(abs((long - long[0])/lsb_long - vector(64)))
-let inl[2] = vecmax(abs((short - short[0])/lsb_short - vector(64)))
-let inl_lsb = vecmax(inl)
-let smallest = vector(3)
-let smallest[0] = vecmin(step_main)
-let smallest[1] = vecmin(step_long)
-let smallest[2] = vecmin(step_short)
-let min_step_lsb = vecmin(smallest)
-let monotonic = min_step_lsb gt 0
+let lsb_rep = (rep[63] - rep[0])/63
+let dnl_main = (main[1,63] - main[0,62])/lsb - 1
+let dnl_rep = (rep[1,63] - rep[0,62])/lsb_rep - 1
+let dnl_lsb = max(vecmax(abs(dnl_main)), vecmax(abs(dnl_rep)))
+let inl_main = (main[0,63] - main[0])/lsb - vector(64)
+let inl_rep = (rep[0,63] - rep[0])/lsb_rep - vector(64)
+let inl_lsb = max(vecmax(abs(inl_main)), vecmax(abs(inl_rep)))
+
+* SUB-STEPS AND CARRIES
+* Both are 1/8 LSB. A carry is the step from sub-step 7 of one code to
+* sub-step 0 of the next.
+let sub_main = (main[64,511] - main[0,447])/lsb
+let sub_rep = (rep[64,511] - rep[0,447])/lsb_rep
+let gap_main = (main[1,63] - main[448,510])/lsb
+let gap_rep = (rep[1,63] - rep[448,510])/lsb_rep
+let sub_step_min_lsb = min(vecmin(sub_main), vecmin(sub_rep))
+let sub_step_max_lsb = max(vecmax(sub_main), vecmax(sub_rep))
+let carry_gap_min_lsb = min(vecmin(gap_main), vecmin(gap_rep))
+let carry_gap_max_lsb = max(vecmax(gap_main), vecmax(gap_rep))
+let monotonic = min(sub_step_min_lsb, carry_gap_min_lsb) gt 0
+
+* CURRENTS
 let i0_ua = main[0]*1e6
-let i63_ua = main[63]*1e6
+let i63_ua = main[511]*1e6
 let inom_ua = (main[63] - main[0])/0.8*1e6
 let lsb_ua = lsb*1e6
-let spread = vector(2)
-let spread[0] = vecmax(abs(long/main - 1))
-let spread[1] = vecmax(abs(short/main - 1))
-let output_match_pct = 100*vecmax(spread)
+let rep_ratio_error_pct = 100*vecmax(abs(rep/(2*main) - 1))
+let vout_min = min(vecmin(v(imain)), vecmin(v(irep)))
+let vout_max = max(vecmax(v(imain)), vecmax(v(irep)))
+let supply_max_ua = -vecmin(i(vdd))*1e6
+print dnl_lsb inl_lsb
+print sub_step_min_lsb sub_step_max_lsb carry_gap_min_lsb carry_gap_max_lsb monotonic
+print i0_ua i63_ua inom_ua lsb_ua rep_ratio_error_pct vout_min vout_max supply_max_ua
+let lsb_value = lsb
+let lsb_rep_value = lsb_rep
+set lsb_main = $&lsb_value
+set lsb_rep = $&lsb_rep_value
 
-* FINE STEP AT CODES 0, 32 AND 63
-alter vfine dc = $supply
-let fine_main = vector(3)
-let fine_long = vector(3)
-let fine_short = vector(3)
-let codes = vector(3)
-let codes[1] = 32
-let codes[2] = 63
-let j = 0
-while j < 3
-  let k = codes[j]
-  let b = 0
-  while b < 6
-    let level = (floor(k/2^b) - 2*floor(k/2^(b+1)))*$supply
-    set level = $&level
-    set b = $&b
-    alter vd$b dc = $level
-    let b = b + 1
-  end
-  op
-  let fine_main[j] = (i(vmain) - main[k])/lsb
-  let fine_long[j] = (i(vlong) - long[k])/lsb
-  let fine_short[j] = (i(vshort) - short[k])/lsb
-  setplot const
-  let j = j + 1
-end
-let fine_low = vector(3)
-let fine_low[0] = vecmin(fine_main)
-let fine_low[1] = vecmin(fine_long)
-let fine_low[2] = vecmin(fine_short)
-let fine_high = vector(3)
-let fine_high[0] = vecmax(fine_main)
-let fine_high[1] = vecmax(fine_long)
-let fine_high[2] = vecmax(fine_short)
-let fine_min_lsb = vecmin(fine_low)
-let fine_max_lsb = vecmax(fine_high)
-print dnl_lsb inl_lsb min_step_lsb monotonic
-print i0_ua i63_ua inom_ua lsb_ua output_match_pct
-print fine_min_lsb fine_max_lsb
+* OUTPUT VOLTAGE
+* The load supply is swept so that both outputs pass through 0.5 and 1.2 V,
+* at the lowest and at the highest current.
+alter vcode dc = 0
+alter vsub dc = 0
+dc vddb 0.8 2.6 0.005
+meas dc main_low find i(vmain) when v(imain)=0.5
+meas dc main_high find i(vmain) when v(imain)=1.2
+meas dc rep_low find i(vrep) when v(irep)=0.5
+meas dc rep_high find i(vrep) when v(irep)=1.2
+let bottom_main = abs(main_high - main_low)/$lsb_main
+let bottom_rep = abs(rep_high - rep_low)/$lsb_rep
+set bottom_main = $&bottom_main
+set bottom_rep = $&bottom_rep
+
+alter vcode dc = 63
+alter vsub dc = 7
+dc vddb 0.8 2.6 0.005
+meas dc main_low find i(vmain) when v(imain)=0.5
+meas dc main_high find i(vmain) when v(imain)=1.2
+meas dc rep_low find i(vrep) when v(irep)=0.5
+meas dc rep_high find i(vrep) when v(irep)=1.2
+let top_main = abs(main_high - main_low)/$lsb_main
+let top_rep = abs(rep_high - rep_low)/$lsb_rep
+let vout_sens_lsb = max(max(top_main, top_rep), max($bottom_main, $bottom_rep))
+print vout_sens_lsb
 .endc
 .end

@@ -26,13 +26,20 @@ rdac4 dac4_source dac4 1k
 rdac5 dac5_source dac5 1k
 
 * DAC AND LINES
-xdac iref 0 0 0 dac3 dac4 dac5 0 imain ilong ishort vdd 0 mootrim_dac
-xmain clock main_out 0 0 0 0 0 0 hi 0 0 0 imain vdd vddb 0 mootrim_line
-xlong long_in long_out hi hi hi hi hi hi hi hi 0 0 ilong vdd vddb 0 mootrim_line
-xshort short_in short_out 0 0 0 0 0 0 0 0 0 0 ishort vdd vddb 0 mootrim_line
+* The main line runs at code 64 from its own bias with the filter bypassed,
+* and the two replicas share one bias fed from the replica output.
+xdac iref 0 0 0 dac3 dac4 dac5 0 0 0 imain irep vdd 0 mootrim_dac
+xmain_bias imain 0 pg_main ng_main vddb 0 mootrim_bias
+xrep_bias_a irep 0 pg_rep ng_rep vddb 0 mootrim_bias
+xrep_bias_b irep 0 pg_rep ng_rep vddb 0 mootrim_bias
+xmain clock main_out 0 0 0 0 0 0 hi 0 0 pg_main ng_main vdd vddb 0 mootrim_line
+xlong long_in long_out hi hi hi hi hi hi hi hi 0 pg_rep ng_rep vdd vddb 0 mootrim_line
+xshort short_in short_out 0 0 0 0 0 0 0 0 0 pg_rep ng_rep vdd vddb 0 mootrim_line
 cmain main_out 0 10f
 clong long_out 0 10f
 cshort short_out 0 10f
+cpg_rep pg_rep 0 9f
+cng_rep ng_rep 0 9f
 
 .control
 set num_threads=1

@@ -7,21 +7,23 @@ vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 vin in 0 pwl(0 0 10n 0 410n {vdd})
 
-* LINE AT THE NOMINAL BIAS
-* The first stage's output is observed, and its supply current is the only
+* LINES
+* The first cell's output is observed, and its supply current is the only
 * one that changes with the input. A second line sits at the top DAC current.
-.param inom = 110u
+.param inom = 73u
 ibias ibias 0 {inom}
-xline in out 0 0 0 0 0 0 0 0 0 0 ibias vdd vddb 0 mootrim_line
+xbias ibias 0 pg ng vddb 0 mootrim_bias
+xline in out 0 0 0 0 0 0 0 0 0 pg ng vdd vddb 0 mootrim_line
 itop ibias_top 0 {1.4*inom}
 vtop vdd_top 0 {vdd}
-xtop 0 out_top 0 0 0 0 0 0 0 0 0 0 ibias_top vdd_top vddb 0 mootrim_line
+xbias_top ibias_top 0 pg_top ng_top vddb 0 mootrim_bias
+xtop 0 out_top 0 0 0 0 0 0 0 0 0 pg_top ng_top vdd_top vddb 0 mootrim_line
 
 .control
 set num_threads=1
 op
-let vdsat_p_mv = 1000*abs(@m.xtop.xs1.xps.msky130_fd_pr__pfet_01v8[vdsat])
-let vdsat_n_mv = 1000*abs(@m.xtop.xs0.xns.msky130_fd_pr__nfet_01v8[vdsat])
+let vdsat_p_mv = 1000*abs(@m.xtop.xc1.xps.msky130_fd_pr__pfet_01v8[vdsat])
+let vdsat_n_mv = 1000*abs(@m.xtop.xc0.xns.msky130_fd_pr__nfet_01v8[vdsat])
 print vdsat_p_mv vdsat_n_mv
 let supply_v = v(vdd)
 let half_v = v(vdd)/2

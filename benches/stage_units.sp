@@ -26,21 +26,29 @@ rc6 c6_source c6 1k
 * Each line takes the lock current of its corner from the survey. The second
 * line carries a known 20 fF on the same node, which turns the delay per unit
 * into an equivalent capacitance.
-.param ilock = {vdd < 1.7 ? 156.4u : vdd > 1.9 ? 91.9u : 109.8u}
+.param ilock = {vdd < 1.7 ? 97.1u : vdd > 1.9 ? 51.5u : 61.8u}
 ibias ibias 0 {ilock}
-xline in out c0 0 0 0 c4 c5 c6 0 0 0 ibias vdd vddb 0 mootrim_line
+xbias ibias 0 pg ng vddb 0 mootrim_bias
+xline in out c0 0 0 0 c4 c5 c6 0 0 pg ng vdd vddb 0 mootrim_line
 ical ibias_cal 0 {ilock}
-xcal in out_cal 0 0 0 0 0 0 0 0 0 0 ibias_cal vdd vddb 0 mootrim_line
+xbias_cal ibias_cal 0 pg_cal ng_cal vddb 0 mootrim_bias
+xcal in out_cal 0 0 0 0 0 0 0 0 0 pg_cal ng_cal vdd vddb 0 mootrim_line
 cknown xcal.n14 0 20f
 cout out 0 5f
 ccal out_cal 0 5f
+
+* UNIT TIME CONSTANT
+* A 0.1 V step with a 0.2 ps edge on one unit with its A switch on.
+* The current then decays with R_on C_u of the switch and its unit.
+vstep step 0 pwl(0 0 2p 0 2.2p 0.1)
+xunit step vdd 0 0 mootrim_line_unit1
 
 .control
 set num_threads=1
 op
 let half_v = v(vdd)/2
 set half = $&half_v
-save v(in) v(xline.n13) v(xline.n14) v(xcal.n13) v(xcal.n14) @m.xline.xs13.xps.msky130_fd_pr__pfet_01v8[id]
+save v(in) v(xline.n13) v(xline.n14) v(xcal.n13) v(xcal.n14) @m.xline.xc13.xps.msky130_fd_pr__pfet_01v8[id]
 tran 10p 111.5n
 
 * STAGE 13 DELAY PER WINDOW
@@ -75,11 +83,21 @@ let smallest_step_ps = vecmin(delay[1,8] - delay[0,7])*1e12
 * STAGE CURRENT
 * The starving PMOS of stage 13 carries its pull-up current. The last window
 * holds all 8 units and one full input period of 11 ns.
-let stage_current = abs(@m.xline.xs13.xps.msky130_fd_pr__pfet_01v8[id])
+let stage_current = abs(@m.xline.xc13.xps.msky130_fd_pr__pfet_01v8[id])
 meas tran stage_peak max stage_current from=100.1n to=111.1n
 meas tran stage_mean avg stage_current from=100.1n to=111.1n
 let stage_peak_ua = 1e6*stage_peak
 let stage_mean_ua = 1e6*stage_mean
 print delay_0_ps delay_8_ps smallest_step_ps delay_per_unit_ps step_ff stage_peak_ua stage_mean_ua
+
+* UNIT TIME CONSTANT
+* The edge itself moves charge through the switch's junction as well, so the
+* time constant is read from the exponential tail after it.
+save vstep#branch
+tran 0.02p 40p
+meas tran early find i(vstep) at=5p
+meas tran late find i(vstep) at=11p
+let ron_cu_ps = 6/ln(early/late)
+print ron_cu_ps
 .endc
 .end

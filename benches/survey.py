@@ -12,20 +12,28 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
 PERIOD = 2e-9
-SEARCH_STEPS = 4
+TOLERANCE = 0.003  # largest full-scale miss of the reported current, relative to the period
+MAX_STEPS = 7
+STEP_LIMIT = 3.0  # largest change of the current in one search step
+CURRENT_RANGE = (1e-6, 5e-3)
 MARGIN_CODES = 4
+CROSS_MARGIN_CODES = 1
 WORKERS = int(os.environ.get("SURVEY_JOBS", "2"))  # ngspice processes at once
 
 # name, process, vdd, temp, res, cap, signed off, first current
 CASES = [
-    ("tt_27C_1v80", "tt", 1.80, 27, "typical", "typical", True, 110e-6),
+    ("tt_27C_1v80", "tt", 1.80, 27, "typical", "typical", True, 100e-6),
     ("ss_n40C_1v62", "ss", 1.62, -40, "high", "high", True, 150e-6),
-    ("ff_105C_1v98", "ff", 1.98, 105, "low", "low", True, 85e-6),
-    ("mim_high_ff_105C_1v98", "ff", 1.98, 105, "low", "high", False, 125e-6),
-    ("mim_low_ss_n40C_1v62", "ss", 1.62, -40, "high", "low", False, 110e-6),
+    ("ff_105C_1v98", "ff", 1.98, 105, "low", "low", True, 70e-6),
+    ("mim_high_ff_105C_1v98", "ff", 1.98, 105, "low", "high", False, 90e-6),
+    ("mim_low_ss_n40C_1v62", "ss", 1.62, -40, "high", "low", False, 120e-6),
 ]
 
 PARAMETER_NAMES = {"typical": "nom", "high": "high", "low": "low"}
+
+
+class SearchError(RuntimeError):
+    pass
 
 
 def header(process, vdd, temp, res, cap):
@@ -63,37 +71,44 @@ def netlist():
     given = os.environ.get("SIGNOFF_NETLIST")
     if given:
         return f".include {given}"
-    return "\n".join(f".include {ROOT}/spice/{cell}.spice" for cell in ("mootrim_line", "mootrim_dac"))
+    cells = ("mootrim_line", "mootrim_bias", "mootrim_dac")
+    return "\n".join(f".include {ROOT}/spice/{cell}.spice" for cell in cells)
 
 
-def deck(case, current):
+def lock_deck(case, current):
     _, process, vdd, temp, res, cap, _, _ = case
     half = vdd / 2
     return f"""{header(process, vdd, temp, res, cap)}
 {netlist()}
 
-* SUPPLIES AND INPUT
+* SUPPLIES AND LAUNCH
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 vhi hi 0 {vdd}
-vin source 0 pulse(0 {vdd} 0.2n 50p 50p 3.5n 7n)
-rin source in 50
+vin source 0 pulse(0 {vdd} 0.5n 50p 50p 5.95n 12n)
+rlong source long_in 50
+rshort source short_in 50
 
-* SHORT AND LONG LINE AT ONE FIXED BIAS
-ishort ibias_short 0 {current:.6e}
-ilong ibias_long 0 {current:.6e}
-xshort in out_short 0 0 0 0 0 0 0 0 0 0 ibias_short vdd vddb 0 mootrim_line
-xlong in out_long hi hi hi hi hi hi hi hi 0 0 ibias_long vdd vddb 0 mootrim_line
-cshort out_short 0 5f
-clong out_long 0 5f
+* REPLICA PAIR AT ONE FIXED CURRENT
+* Two bias blocks in parallel take twice the current of one line.
+irep irep 0 {2 * current:.6e}
+cirep irep 0 30f
+xbias_a irep 0 pg ng vddb 0 mootrim_bias
+xbias_b irep 0 pg ng vddb 0 mootrim_bias
+xlong long_in long_out hi hi hi hi hi hi hi hi 0 pg ng vdd vddb 0 mootrim_line
+xshort short_in short_out 0 0 0 0 0 0 0 0 0 pg ng vdd vddb 0 mootrim_line
+clong long_out 0 9f
+cshort short_out 0 9f
 
+.option klu
 .control
 set num_threads=1
-tran 10p 19n
-meas tran short_rise trig v(in) val={half} rise=2 targ v(out_short) val={half} rise=2
-meas tran short_fall trig v(in) val={half} fall=2 targ v(out_short) val={half} fall=2
-meas tran long_rise trig v(in) val={half} rise=2 targ v(out_long) val={half} rise=2
-meas tran long_fall trig v(in) val={half} fall=2 targ v(out_long) val={half} fall=2
+save long_in short_in long_out short_out
+tran 5p 40n 0 20p
+meas tran short_rise trig v(short_in) val={half} rise=2 targ v(short_out) val={half} rise=2
+meas tran short_fall trig v(short_in) val={half} fall=2 targ v(short_out) val={half} fall=2
+meas tran long_rise trig v(long_in) val={half} rise=2 targ v(long_out) val={half} rise=2
+meas tran long_fall trig v(long_in) val={half} fall=2 targ v(long_out) val={half} fall=2
 .endc
 .end
 """
@@ -104,7 +119,7 @@ def dac_deck(case):
     return f"""{header(process, vdd, temp, res, cap)}
 {netlist()}
 
-* DAC INTO A COPY OF THE LINE'S BIAS DIODE
+* DAC INTO THE BIAS BLOCKS THAT IT FEEDS
 vdd vdd 0 {vdd}
 iref vdd iref 20u
 vd0 dac0 0 0
@@ -113,19 +128,20 @@ vd2 dac2 0 0
 vd3 dac3 0 0
 vd4 dac4 0 0
 vd5 dac5 0 0
-vmain load imain 0
-xload load load vdd vdd sky130_fd_pr__pfet_01v8 w=37.5 l=0.3 ad=10.875 as=10.875 pd=75.58 ps=75.58
-xdac iref dac0 dac1 dac2 dac3 dac4 dac5 0 imain ilong ishort vdd 0 mootrim_dac
-vlong ilong 0 {vdd / 2}
-vshort ishort 0 {vdd / 2}
+xdac iref dac0 dac1 dac2 dac3 dac4 dac5 0 0 0 imain irep vdd 0 mootrim_dac
+vmain main_load imain 0
+vrep rep_load irep 0
+xmain main_load 0 pg_main ng_main vdd 0 mootrim_bias
+xrep_a rep_load 0 pg_rep ng_rep vdd 0 mootrim_bias
+xrep_b rep_load 0 pg_rep ng_rep vdd 0 mootrim_bias
 
 .control
 set num_threads=1
 setplot const
 let k = 0
-while k < 64
+while k lt 64
   let b = 0
-  while b < 6
+  while b lt 6
     let level = (floor(k/2^b) - 2*floor(k/2^(b+1)))*{vdd}
     set level = $&level
     set b = $&b
@@ -133,7 +149,7 @@ while k < 64
     let b = b + 1
   end
   op
-  let current = i(vmain)
+  let current = i(vrep)/2
   echo "dac_code_$&k = $&current"
   setplot const
   let k = k + 1
@@ -148,46 +164,65 @@ def run(text, names, what):
         path = Path(folder) / "survey.sp"
         path.write_text(text)
         result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder)
-    figures = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", result.stdout, re.M))
-    if result.returncode != 0 or any(name not in figures for name in names):
+    found = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", result.stdout, re.M))
+    figures = {}
+    for name in names:
+        try:
+            figures[name] = float(found[name])
+        except (KeyError, ValueError):
+            break
+    if result.returncode != 0 or len(figures) != len(names):
         raise RuntimeError(f"{what} failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
-    return {name: float(figures[name]) for name in names}
-
-
-def dac_transfer(case):
-    names = [f"dac_code_{code}" for code in range(64)]
-    figures = run(dac_deck(case), names, f"{case[0]} DAC transfer")
-    return [figures[name] for name in names]
+    return figures
 
 
 def simulate(case, current):
     names = ("short_rise", "short_fall", "long_rise", "long_fall")
-    delay = run(deck(case, current), names, f"{case[0]} at {current:.3e} A")
+    delay = run(lock_deck(case, current), names, f"{case[0]} at {current:.3e} A")
     short = (delay["short_rise"] + delay["short_fall"]) / 2
     long = (delay["long_rise"] + delay["long_fall"]) / 2
     return short, long - short
 
 
-def needed_current(case):
-    # Full scale goes nearly as 1/I, so search on log I against log full scale.
+def find_lock(name, first, simulate_at, log=print):
+    """Current at which the pair's long minus short equals the period.
+
+    simulate_at(current) returns (code-0 delay, long minus short). The result
+    is always a simulated point, and a search that ends outside TOLERANCE
+    raises SearchError."""
     points = []
-    current = case[7]
-    for _ in range(SEARCH_STEPS):
-        short, full = simulate(case, current)
+    current = first
+    for _ in range(MAX_STEPS):
+        if not CURRENT_RANGE[0] <= current <= CURRENT_RANGE[1]:
+            raise SearchError(f"{name}: search left {CURRENT_RANGE[0]:.0e} to {CURRENT_RANGE[1]:.0e} A at {current:.3e} A")
+        short, full = simulate_at(current)
+        if not (full > 0 and math.isfinite(full) and math.isfinite(short)):
+            raise SearchError(f"{name}: full scale {full} at {current:.3e} A")
         points.append((current, short, full))
-        print(f"# {case[0]} I={current * 1e6:.2f} uA fs={full * 1e9:.4f} ns d0={short * 1e9:.4f} ns", flush=True)
+        log(f"# {name} I={current * 1e6:.2f} uA fs={full * 1e9:.4f} ns d0={short * 1e9:.4f} ns")
+        if abs(full - PERIOD) <= TOLERANCE * PERIOD:
+            return current, short, full, points
+        # Full scale goes nearly as 1/I, so the search steps on log I against log full scale.
         if len(points) == 1:
-            current = current * full / PERIOD
-            continue
-        (i0, _, f0), (i1, _, f1) = points[-2], points[-1]
-        slope = (math.log(f1) - math.log(f0)) / (math.log(i1) - math.log(i0))
-        current = i1 * math.exp((math.log(PERIOD) - math.log(f1)) / slope)
-    current_last, short_last, full_last = points[-1]
-    return current, short_last * current_last / current, points
+            ratio = full / PERIOD
+        else:
+            (i0, _, f0), (i1, _, f1) = points[-2], points[-1]
+            if f0 == f1 or i0 == i1:
+                raise SearchError(f"{name}: full scale does not move with the current near {i1:.3e} A")
+            slope = (math.log(f1) - math.log(f0)) / (math.log(i1) - math.log(i0))
+            if slope >= 0:
+                raise SearchError(f"{name}: full scale rises with the current near {i1:.3e} A")
+            ratio = math.exp((math.log(PERIOD) - math.log(f1)) / slope)
+        current *= min(max(ratio, 1 / STEP_LIMIT), STEP_LIMIT)
+    last = points[-1]
+    raise SearchError(f"{name}: full scale {last[2] * 1e9:.4f} ns at {last[0] * 1e6:.2f} uA after "
+                      f"{MAX_STEPS} simulations, outside {TOLERANCE:.1%} of {PERIOD * 1e9:.1f} ns")
 
 
 def code_for(current, transfer):
     # Linear within the DAC's range and extrapolated with the end steps outside it.
+    if len(transfer) != 64 or not all(math.isfinite(value) for value in transfer):
+        raise ValueError("DAC transfer must hold 64 finite currents")
     if any(upper <= lower for lower, upper in zip(transfer, transfer[1:])):
         raise ValueError("DAC transfer is not monotonic")
     if current <= transfer[0]:
@@ -204,54 +239,59 @@ def margin(code):
     return min(code, 63 - code)
 
 
-def choose_nominal(results):
-    signed = [results[case[0]][0] for case in CASES if case[6]]
-    everything = [result[0] for result in results.values()]
-    top = 0.6 + 0.8 * (63 - MARGIN_CODES) / 63
-    bottom = 0.6 + 0.8 * MARGIN_CODES / 63
-    low_bound = max(signed) / top
-    high_bound = min(signed) / bottom
-    if low_bound > high_bound:
-        # No value keeps the margin at both ends, so the signed-off margins are made equal.
-        return (max(signed) + min(signed)) / 2, low_bound, high_bound
-    # Lift the floor so that the highest extra case also fits, when the signed-off margin still holds.
-    wanted = max(everything) / 1.4
-    if low_bound <= wanted <= high_bound:
-        return wanted, low_bound, high_bound
-    return low_bound, low_bound, high_bound
+def nominal_bounds(signed, crossed):
+    """Range of I_nom that keeps the margins, from the lock currents."""
+    def span(codes):
+        return 0.6 + 0.8 * codes / 63
+    low = max(max(signed) / span(63 - MARGIN_CODES), max(crossed) / span(63 - CROSS_MARGIN_CODES))
+    high = min(min(signed) / span(MARGIN_CODES), min(crossed) / span(CROSS_MARGIN_CODES))
+    return low, high
 
 
 def survey(case):
-    return needed_current(case), dac_transfer(case)
+    current, short, full, _ = find_lock(case[0], case[7], lambda value: simulate(case, value),
+                                        lambda text: print(text, flush=True))
+    return (current, short, full), dac_transfer(case)
+
+
+def dac_transfer(case):
+    names = [f"dac_code_{code}" for code in range(64)]
+    figures = run(dac_deck(case), names, f"{case[0]} DAC transfer")
+    return [figures[name] for name in names]
 
 
 def main():
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = dict(zip([case[0] for case in CASES], pool.map(survey, CASES)))
-    found = {name: result[0] for name, result in results.items()}
-    _, low_bound, high_bound = choose_nominal(found)
+    signed = [results[case[0]][0][0] for case in CASES if case[6]]
+    crossed = [results[case[0]][0][0] for case in CASES if not case[6]]
+    low_bound, high_bound = nominal_bounds(signed, crossed)
     tt_transfer = results["tt_27C_1v80"][1]
 
     print(f"inom_low_bound_ua = {low_bound * 1e6:.2f}")
     print(f"inom_high_bound_ua = {high_bound * 1e6:.2f}")
     print(f"inom_ua = {(tt_transfer[63] - tt_transfer[0]) / 0.8 * 1e6:.2f}")
-    print("| case | needed current (uA) | D0 at that current (ns) | DAC code 0 and 63 (uA) | lock code | margin (codes) |")
-    print("|---|---|---|---|---|---|")
+    print("| case | lock current (uA) | full scale (ns) | D0/T | DAC code 0 and 63 (uA) | lock code | margin (codes) |")
+    print("|---|---|---|---|---|---|---|")
     codes = {}
     for case in CASES:
-        current, short, _ = found[case[0]]
-        transfer = results[case[0]][1]
+        (current, short, full), transfer = results[case[0]]
         codes[case[0]] = code_for(current, transfer)
-        print(f"| {case[0]} | {current * 1e6:.1f} | {short * 1e9:.3f} | {transfer[0] * 1e6:.1f} to {transfer[63] * 1e6:.1f} "
+        print(f"| {case[0]} | {current * 1e6:.1f} | {full * 1e9:.4f} | {short / PERIOD:.3f} "
+              f"| {transfer[0] * 1e6:.1f} to {transfer[63] * 1e6:.1f} "
               f"| {codes[case[0]]:.1f} | {margin(codes[case[0]]):.1f} |")
     for case in CASES:
-        print(f"{case[0]}_need_ua = {found[case[0]][0] * 1e6:.2f}")
+        (current, short, _), _ = results[case[0]]
+        print(f"{case[0]}_lock_ua = {current * 1e6:.2f}")
+        print(f"{case[0]}_d0_over_t = {short / PERIOD:.3f}")
         print(f"{case[0]}_lock_code = {codes[case[0]]:.2f}")
-    signed = [margin(codes[case[0]]) for case in CASES if case[6]]
-    crossed = [margin(codes[case[0]]) for case in CASES if not case[6]]
-    print(f"signed_margin = {min(signed):.2f}")
-    print(f"cross_margin = {min(crossed):.2f}")
+    print(f"signed_margin = {min(margin(codes[case[0]]) for case in CASES if case[6]):.2f}")
+    print(f"cross_margin = {min(margin(codes[case[0]]) for case in CASES if not case[6]):.2f}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (RuntimeError, ValueError) as error:
+        print(error, file=sys.stderr)
+        sys.exit(1)

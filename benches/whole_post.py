@@ -5,6 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from mootrim import waves, whole  # noqa: E402
+from mootrim.errors import MeasureError  # noqa: E402
 
 
 def main(argv=None):
@@ -14,20 +15,28 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
-    data = waves.read_table(run / args.table)
     vdd = float(os.environ["SIGNOFF_VDD"])
-    figures = whole.lock_figures(data, vdd, args.wander)
-
-    # A clock path that loses pulses leaves its figures unprinted, so their
-    # rows fail with no value while the loop's own figures still count
     try:
-        figures.update(whole.output_figures(data, vdd, args.wander))
-    except ValueError as error:
-        print(f"clock path not measured: {error}", file=sys.stderr)
+        data = whole.load(run / args.table)
+    except (FileNotFoundError, waves.TableError) as error:
+        print(f"table not read: {error}")
+        return 1
 
+    # Without the loop's own figures nothing else can be placed in time
+    try:
+        figures, notes = whole.figures(data, vdd, args.wander)
+    except MeasureError as error:
+        print(f"loop not measured, {error}")
+        return 1
+
+    # A figure that is withheld leaves its row without a value, so the row
+    # fails while the rest still count
+    for note in notes:
+        print(note)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -1,5 +1,7 @@
 import numpy as np
 
+from .errors import MeasureError
+
 CODES = 64
 
 
@@ -38,8 +40,6 @@ def code_events(t, code, min_hold=50e-12):
             continue
         times.append(t[start])
         values.append(int(code[start]))
-    if not values:
-        raise ValueError("no code value holds for min_hold")
     return np.array(times), np.array(values)
 
 
@@ -53,7 +53,7 @@ def settle_cycles(events, t_release, t_locked, final_code, period):
 
     outside = np.nonzero(np.abs(np.asarray(values) - final_code) > 1)[0]
     if outside.size and outside[-1] == len(values) - 1:
-        raise ValueError(f"code ends at {values[-1]}, not near {final_code}")
+        raise MeasureError("code away from the final code", f"code ends at {values[-1]}, not near {final_code}")
     entered = times[outside[-1] + 1] if outside.size else times[0]
     return (max(t_locked, entered) - t_release) / period
 
@@ -73,14 +73,13 @@ def code_wander(events, t_locked, t_end, period, hold_periods=64, moves=3):
     """
     times, values = (np.asarray(item) for item in events)
     if t_end - t_locked < moves * hold_periods * period:
-        raise ValueError(
-            f"only {(t_end - t_locked) / period:.0f} periods after lock, "
-            f"need {moves * hold_periods}"
-        )
+        raise MeasureError("run too short for wander",
+                           f"only {(t_end - t_locked) / period:.0f} periods after lock, "
+                           f"need {moves * hold_periods}")
 
     at_lock = np.nonzero(times <= t_locked)[0]
     if at_lock.size == 0:
-        raise ValueError("no code known at lock")
+        raise MeasureError("no code at lock", f"no code event before {t_locked * 1e9:.4g} ns")
     after = values[(times > t_locked) & (times <= t_end)]
     seen = np.append(after, values[at_lock[-1]])
     return int(seen.max() - seen.min())
@@ -103,8 +102,44 @@ def window_delays(t_paired, delays, windows, keep=4):
     for start, end, exit_by in windows:
         inside = np.nonzero((t_paired >= start) & (t_paired < end) & (leaves < exit_by))[0]
         if inside.size < keep:
-            raise ValueError(
-                f"window {start:.4g} to {end:.4g} s has {inside.size} clean edges, need {keep}"
-            )
+            raise MeasureError("too few clean edges",
+                               f"{inside.size} in the window from {start * 1e9:.4g} to {end * 1e9:.4g} ns, "
+                               f"need {keep}")
         means.append(delays[inside[-keep:]].mean())
     return np.array(means)
+
+
+def decision_samples(t, cal_rises, after):
+    """Sample index at which each decision made after `after` is read.
+
+    A decision is read half a measurement interval after its cal_clk edge,
+    when the logic's outputs have long settled. Decisions whose reading
+    time falls past the end of the record are left out.
+    """
+    t = np.asarray(t, dtype=float)
+    cal_rises = np.asarray(cal_rises, dtype=float)
+    if cal_rises.size < 2:
+        raise MeasureError("too few measurements", f"cal_clk rose {cal_rises.size} times")
+    read = cal_rises + float(np.median(np.diff(cal_rises))) / 2
+    chosen = read[(cal_rises > after) & (read <= t[-1])]
+    return np.searchsorted(t, chosen)
+
+
+def balance_shortfall(fine_low, least=8):
+    """Why the decisions after the last code move fail to show balance, or None.
+
+    A code that still walks moves again after eight agreeing decisions, so
+    at least `least` decisions must follow the last move. At balance the
+    sub-step dithers and its lowest bit toggles, while at either end of the
+    DAC it climbs to its end and stays there, so the bit must take both
+    values over the last `least` of them.
+    """
+    fine_low = np.asarray(fine_low)
+    if fine_low.size < least:
+        noun = "decision" if fine_low.size == 1 else "decisions"
+        return f"only {fine_low.size} {noun} after the last code move, need {least}"
+    last = fine_low[-least:]
+    if np.all(last == last[0]):
+        return (f"fine0 stays at {int(last[0])} over the last {least} of the {fine_low.size} decisions "
+                f"after the last code move")
+    return None

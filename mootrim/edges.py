@@ -1,5 +1,7 @@
 import numpy as np
 
+from .errors import MeasureError
+
 
 def crossings(t, v, level, edge):
     """Times where v crosses level in the given direction, linearly interpolated."""
@@ -33,16 +35,19 @@ def pair_by_index(t_in, t_out, pending=3):
     t_in = np.asarray(t_in, dtype=float)
     t_out = np.asarray(t_out, dtype=float)
     if t_out.size == 0:
-        raise ValueError("no output edges")
+        raise MeasureError("no output edges", f"{t_in.size} input edges and none at the output")
     if t_out.size > t_in.size:
-        raise ValueError(f"{t_out.size} output edges for {t_in.size} input edges")
+        raise MeasureError("extra output edges", f"{t_out.size} output edges for {t_in.size} input edges")
     if t_in.size - t_out.size > pending:
-        raise ValueError(f"{t_in.size - t_out.size} input edges have no output edge")
+        raise MeasureError("output stops early",
+                           f"the last {t_in.size - t_out.size} input edges have no output edge, "
+                           f"the first of them at {t_in[t_out.size] * 1e9:.4g} ns")
 
     delays = t_out - t_in[: t_out.size]
     if np.any(delays < 0):
         first = int(np.argmax(delays < 0))
-        raise ValueError(f"negative delay at edge {first}: {delays[first]:.4g} s")
+        raise MeasureError("output edge before its input edge",
+                           f"delay {delays[first] * 1e9:.4g} ns at input edge {first}")
     return delays
 
 
@@ -67,7 +72,7 @@ def transition_times(t, v, low, high, edge):
         if before.size:
             durations.append(end - before[-1])
     if not durations:
-        raise ValueError(f"no complete {edge} transition")
+        raise MeasureError("no complete output transition", f"no {edge} from {low:.3g} to {high:.3g} V")
     return np.array(durations)
 
 
@@ -82,18 +87,59 @@ def pair_after_marker(t_in, t_out, period, pending=3):
     t_out = np.asarray(t_out, dtype=float)
     gaps_in = np.nonzero(np.diff(t_in) > 1.5 * period)[0]
     if gaps_in.size != 1:
-        raise ValueError(f"expected one missing input pulse, found {gaps_in.size}")
+        raise MeasureError("marker pulse not found at the input",
+                           f"expected one missing input pulse, found {gaps_in.size}")
     first_in = gaps_in[0] + 1
 
     gaps_out = np.nonzero(np.diff(t_out) > 1.5 * period)[0] + 1
     gaps_out = gaps_out[t_out[gaps_out] > t_in[first_in]]
     if gaps_out.size == 0:
-        raise ValueError("the missing pulse never reached the output")
+        raise MeasureError("marker pulse not found at the output",
+                           f"no output gap after the marker at {t_in[first_in] * 1e9:.4g} ns")
     first_out = gaps_out[0]
 
+    # A skew-code step moves the delay by at most 64 units, half a period at
+    # lock, while a lost or extra pulse moves it by a whole period. Each delay
+    # is held against the median of the five before it, because an extra
+    # pulse shifts the pairing in two steps of half a period.
     paired = t_in[first_in:]
     delays = pair_by_index(paired, t_out[first_out:], pending)
-    jumps = np.nonzero(np.abs(np.diff(delays)) > period / 2)[0]
-    if jumps.size:
-        raise ValueError(f"delay jumps by {np.diff(delays)[jumps[0]]:.4g} s after edge {jumps[0]}: a pulse was lost")
+    for edge in range(1, delays.size):
+        jump = delays[edge] - np.median(delays[max(0, edge - 5):edge])
+        if abs(jump) > 0.75 * period:
+            raise MeasureError("lost pulses",
+                               f"delay jumps by {jump * 1e9:+.4g} ns at input edge {edge} "
+                               f"({paired[edge] * 1e9:.4g} ns)")
     return paired[: delays.size], delays
+
+
+def pair_launches(t_in, t_out, interval, t_end, name):
+    """Delay from each launch to the first output edge that follows it.
+
+    Every launch must have exactly one output edge before the next launch,
+    or within `interval` for the last one. Only a last launch whose interval
+    runs past t_end may go without one, because it can still be in flight.
+    """
+    t_in = np.asarray(t_in, dtype=float)
+    t_out = np.asarray(t_out, dtype=float)
+    if interval <= 0:
+        raise ValueError("interval must be positive")
+    if t_in.size == 0:
+        raise MeasureError("no launch", f"{name} was never launched")
+
+    bounds = np.append(t_in[1:], t_in[-1] + interval)
+    launches, delays = [], []
+    for number, (start, bound) in enumerate(zip(t_in, bounds)):
+        inside = t_out[(t_out > start) & (t_out <= bound)]
+        if inside.size > 1:
+            raise MeasureError("extra replica output edge",
+                               f"{name} output rose {inside.size} times after launch {number} "
+                               f"at {start * 1e9:.4g} ns")
+        if inside.size == 0:
+            if number == t_in.size - 1 and bound > t_end:
+                break
+            raise MeasureError("replica output edge missing",
+                               f"{name} output never rose after launch {number} at {start * 1e9:.4g} ns")
+        launches.append(start)
+        delays.append(inside[0] - start)
+    return np.array(launches), np.array(delays)

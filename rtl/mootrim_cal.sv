@@ -1,11 +1,12 @@
-// Calibration logic for the delay line: six-step search of the DAC code, then slow tracking.
+// Calibration logic for the delay line: six-step search of the DAC code, then tracking with a sub-step count.
 module mootrim_cal (
     input  logic       cal_clk,
     input  logic       rst_n,
     input  logic       late,
     output logic [5:0] dac,
-    output logic       fine,
-    output logic       locked
+    output logic [2:0] fine,
+    output logic       locked,
+    output logic       track
 );
 
     // PHASES
@@ -15,14 +16,18 @@ module mootrim_cal (
 
     logic [1:0] phase;
     logic [5:0] trial;     // one-hot bit under test
-    logic       previous;  // decision before this one
+    logic       previous;  // last tracking decision
     logic [2:0] run;       // agreeing decisions since the last move
 
-    logic       agree;
-    logic       move;
+    logic agree;
+    logic move;
+    logic top;
+    logic bottom;
 
-    assign agree = (run != 3'd0) && (late == previous);
-    assign move  = agree && (run == 3'd7);
+    assign agree  = (run != 3'd0) && (late == previous);
+    assign move   = agree && (run == 3'd7);
+    assign top    = (dac == 6'd63);
+    assign bottom = (dac == 6'd0);
 
     // Reset is released while the launch block still holds cal_clk low, so
     // the asynchronous release never races a clock edge.
@@ -33,8 +38,9 @@ module mootrim_cal (
             trial    <= 6'b100000;
             previous <= 1'b0;
             run      <= 3'd0;
-            fine     <= 1'b0;
+            fine     <= 3'd0;
             locked   <= 1'b0;
+            track    <= 1'b0;
         end else begin
             case (phase)
 
@@ -43,26 +49,42 @@ module mootrim_cal (
                 DISCARD: phase <= SEARCH;
 
                 // SUCCESSIVE APPROXIMATION
+                // The last step puts the sub-step at mid-scale, half a code
+                // above the result, so tracking starts next to the balance.
                 SEARCH: begin
                     dac   <= (late ? dac : (dac & ~trial)) | (trial >> 1);
                     trial <= trial >> 1;
-                    if (trial[0])
+                    if (trial[0]) begin
+                        fine  <= 3'd4;
                         phase <= TRACK;
+                    end
                 end
 
                 // TRACKING
+                // Eight agreeing decisions always find the sub-step at its end,
+                // so a move hands over to the other end of the next code and
+                // the current steps by one sub-step.
                 default: begin
                     locked   <= 1'b1;
-                    fine     <= late;
                     previous <= late;
+                    if (locked && late != previous)
+                        track <= 1'b1;
+
                     if (move) begin
                         run <= 3'd0;
-                        if (late && dac != 6'd63)
-                            dac <= dac + 6'd1;
-                        else if (!late && dac != 6'd0)
-                            dac <= dac - 6'd1;
+                        if (late && !top) begin
+                            dac  <= dac + 6'd1;
+                            fine <= 3'd0;
+                        end else if (!late && !bottom) begin
+                            dac  <= dac - 6'd1;
+                            fine <= 3'd7;
+                        end
                     end else begin
                         run <= agree ? run + 3'd1 : 3'd1;
+                        if (late && fine != 3'd7)
+                            fine <= fine + 3'd1;
+                        else if (!late && fine != 3'd0)
+                            fine <= fine - 3'd1;
                     end
                 end
 

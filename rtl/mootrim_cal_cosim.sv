@@ -1,7 +1,7 @@
 // Co-simulation wrapper that packs the calibration ports into one input and one output vector.
 module mootrim_cal_cosim (
-    input  logic [2:0] din,   // {late, rst_n, cal_clk}
-    output logic [7:0] dout   // {locked, fine, dac[5:0]}
+    input  logic [2:0]  din,   // {late, rst_n, cal_clk}
+    output logic [10:0] dout   // {track, locked, fine[2:0], dac[5:0]}
 );
 
     mootrim_cal core (
@@ -9,8 +9,9 @@ module mootrim_cal_cosim (
         .rst_n   (din[1]),
         .late    (din[2]),
         .dac     (dout[5:0]),
-        .fine    (dout[6]),
-        .locked  (dout[7])
+        .fine    (dout[8:6]),
+        .locked  (dout[9]),
+        .track   (dout[10])
     );
 
 endmodule
