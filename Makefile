@@ -38,7 +38,7 @@ signoff: all
 # BLOCK BENCHES
 # No locked row reads them, so signoff run leaves them out; they back the
 # budgets of the design review.
-BLOCK_BENCHES := stage_dc stage_units bias_filter dac_step dac_dnl fine_ramp jitter rx launch arbiter driver
+BLOCK_BENCHES := stage_dc stage_units bias_filter dac_step dac_dnl dac_settle jitter rx launch arbiter driver
 
 blocks: all
 	for bench in $(BLOCK_BENCHES); do for corner in $(CORNERS); do \

@@ -28,7 +28,7 @@ rdac5 dac5_source dac5 1k
 * DAC AND LINES
 * The main line runs at code 64 from its own bias with the filter bypassed,
 * and the two replicas share one bias fed from the replica output.
-xdac iref 0 0 0 dac3 dac4 dac5 0 0 0 imain irep vdd 0 mootrim_dac
+xdac iref 0 0 0 dac3 dac4 dac5 0 0 0 0 imain irep vdd 0 mootrim_dac
 xmain_bias imain 0 pg_main ng_main vddb 0 mootrim_bias
 xrep_bias_a irep 0 pg_rep ng_rep vddb 0 mootrim_bias
 xrep_bias_b irep 0 pg_rep ng_rep vddb 0 mootrim_bias

@@ -1,7 +1,7 @@
 mootrim random jitter estimate at code 127
 
 * Lock current of the DAC at each corner, from the survey
-.param ilock = {vdd < 1.7 ? 156.4u : vdd > 1.9 ? 91.9u : 109.8u}
+.param ilock = {vdd < 1.7 ? 96.5u : vdd > 1.9 ? 51.1u : 61.3u}
 
 * SUPPLIES AND INPUT
 vdd vdd 0 {vdd}
@@ -14,14 +14,15 @@ rin in_source in 50
 
 * MAIN LINE AT CODE 127 WITH ITS FILTERED BIAS
 ibias ibias 0 dc {ilock} ac 1
-xline in out hi hi hi hi hi hi hi 0 0 track ibias vdd vddb 0 mootrim_line
+xbias ibias track pg ng vddb 0 mootrim_bias
+xline in out hi hi hi hi hi hi hi 0 0 pg ng vdd vddb 0 mootrim_line
 cout out 0 10f
 
 * PROBE COPIES OF THE STARVING DEVICES
 * Their drains are held at mid-rail, where a starved edge crosses, and the
 * current through each holding source is the device noise.
-xprobe_p probe_p xline.pg vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.3 ad=43.5 as=43.5 pd=300.58 ps=300.58
-xprobe_n probe_n xline.nd 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xprobe_p probe_p pg vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.3 ad=43.5 as=43.5 pd=300.58 ps=300.58
+xprobe_n probe_n ng 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58
 vprobe_p probe_p 0 {vdd/2}
 vprobe_n probe_n 0 {vdd/2}
 hnoise_p noise_p 0 vprobe_p 1
@@ -63,16 +64,23 @@ let rj_line_ps = 1e12*sqrt(8*stage_p + 8*stage_n)
 set rj_line_ps = $&rj_line_ps
 
 * BIAS NOISE
-* Noise on the two gate lines, 10 kHz to 10 GHz, scales the whole line delay.
-noise v(xline.pg) ibias dec 10 10k 10g
-noise v(xline.nd) ibias dec 10 10k 10g
+* Gate-line noise scales the whole line delay. Only 1 MHz to 250 MHz counts
+* as jitter, because a lane's clock recovery tracks the slower part, which
+* is printed apart as wander.
+noise v(pg) ibias dec 10 1meg 250meg
+noise v(ng) ibias dec 10 1meg 250meg
+noise v(pg) ibias dec 10 10k 1meg
+noise v(ng) ibias dec 10 10k 1meg
 let sigma_pg = noise6.onoise_total
-let sigma_nd = noise8.onoise_total
-let rj_bias_ps = 1e12*$line_delay/2*($gm_over_id_p*sigma_pg + $gm_over_id_n*sigma_nd)
+let sigma_ng = noise8.onoise_total
+let slow_pg = noise10.onoise_total
+let slow_ng = noise12.onoise_total
+let rj_bias_ps = 1e12*$line_delay/2*($gm_over_id_p*sigma_pg + $gm_over_id_n*sigma_ng)
+let wander_bias_ps = 1e12*$line_delay/2*($gm_over_id_p*slow_pg + $gm_over_id_n*slow_ng)
 let rj_line_ps = $rj_line_ps
 let rj_ps = sqrt(rj_line_ps^2 + rj_bias_ps^2)
 let line_delay_ns = $line_delay*1e9
 echo "rj_ps is an estimate from .noise, not from a transient noise run"
-print line_delay_ns rj_line_ps rj_bias_ps rj_ps
+print line_delay_ns rj_line_ps rj_bias_ps rj_ps wander_bias_ps
 .endc
 .end

@@ -124,9 +124,9 @@ def deck(env, windows):
         lines.append(f"vdac{bit} dac{bit}_source 0 0")
         lines.append(f"rdac{bit} dac{bit}_source dac{bit} 1k")
     lines += [
-        "xdac iref dac0 dac1 dac2 dac3 dac4 dac5 0 imain ilong ishort vdd 0 mootrim_dac",
-        "rlong ilong vdd 5k",
-        "rshort ishort vdd 5k",
+        "xdac iref dac0 dac1 dac2 dac3 dac4 dac5 0 0 0 0 imain irep vdd 0 mootrim_dac",
+        "xbias imain 0 pg ng vddb 0 mootrim_bias",
+        "rrep irep vdd 5k",
         "",
         "* LINE CODE",
     ]
@@ -159,7 +159,7 @@ def deck(env, windows):
         "cwin line_in 0 5f",
         "",
         "* MAIN LINE INTO ITS NEXT STAGE",
-        "xline line_in line_out code0 code1 code2 code3 code4 code5 code6 0 0 0 imain vdd vddb 0 mootrim_line",
+        "xline line_in line_out code0 code1 code2 code3 code4 code5 code6 0 0 pg ng vdd vddb 0 mootrim_line",
         "xload line_out 0 0 vdd vdd load_out sky130_fd_sc_hd__buf_4",
         "cwout line_out 0 10f",
         "",

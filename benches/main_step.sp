@@ -1,7 +1,7 @@
 mootrim main line after a skew-code step, against the replica pair
 
 * Lock code of the DAC at each corner, from the survey
-.param lockcode = {vdd < 1.7 ? 40 : vdd > 1.9 ? 24 : 32}
+.param lockcode = {vdd < 1.7 ? 59 : vdd > 1.9 ? 9 : 20}
 .param period=2n
 .param edge=50p
 .param t_track=150n
@@ -54,7 +54,7 @@ vshort short_src 0 pulse(0 {vdd} {2*period} {edge} {edge} {2*period} {8*period})
 rshort short_src short_in 100
 
 * DAC, BIASES AND LINES
-xdac iref dac0 dac1 dac2 dac3 dac4 dac5 0 0 fine2 imain irep vdd 0 mootrim_dac
+xdac iref dac0 dac1 dac2 dac3 dac4 dac5 0 0 fine2 0 imain irep vdd 0 mootrim_dac
 xmain_bias imain track pg_main ng_main vddb 0 mootrim_bias
 xrep_bias_a irep 0 pg_rep ng_rep vddb 0 mootrim_bias
 xrep_bias_b irep 0 pg_rep ng_rep vddb 0 mootrim_bias

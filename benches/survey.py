@@ -128,7 +128,7 @@ vd2 dac2 0 0
 vd3 dac3 0 0
 vd4 dac4 0 0
 vd5 dac5 0 0
-xdac iref dac0 dac1 dac2 dac3 dac4 dac5 0 0 0 imain irep vdd 0 mootrim_dac
+xdac iref dac0 dac1 dac2 dac3 dac4 dac5 0 0 0 0 imain irep vdd 0 mootrim_dac
 vmain main_load imain 0
 vrep rep_load irep 0
 xmain main_load 0 pg_main ng_main vdd 0 mootrim_bias

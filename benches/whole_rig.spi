@@ -51,7 +51,7 @@ rcode6 high_src code6 100
 
 * DUT
 xdut clk_in out code0 code1 code2 code3 code4 code5 code6 range rst_n iref
-+ cal_clk late dac0 dac1 dac2 dac3 dac4 dac5 fine0 fine1 fine2 locked track
++ cal_clk late dac0 dac1 dac2 dac3 dac4 dac5 fine0 fine1 fine2 fine3 locked track
 + vdd vdd_line vdd_rep vdd_bias 0 mootrim
 
 * OUTPUT LOAD
@@ -66,10 +66,10 @@ crst rst_n 0 5f
 abridge_in [cal_clk rst_n late] [d_cal_clk d_rst_n d_late] logic_in
 .model logic_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
 acal [d_late d_rst_n d_cal_clk]
-+ [d_track d_locked d_fine2 d_fine1 d_fine0 d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0] cal_logic
++ [d_track d_locked d_fine3 d_fine2 d_fine1 d_fine0 d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0] cal_logic
 .model cal_logic d_cosim simulation="$ROOT/build/cosim/mootrim_cal_cosim.so" delay=10p
-abridge_out [d_dac0 d_dac1 d_dac2 d_dac3 d_dac4 d_dac5 d_fine0 d_fine1 d_fine2 d_locked d_track]
-+ [q_dac0 q_dac1 q_dac2 q_dac3 q_dac4 q_dac5 q_fine0 q_fine1 q_fine2 q_locked q_track] logic_out
+abridge_out [d_dac0 d_dac1 d_dac2 d_dac3 d_dac4 d_dac5 d_fine0 d_fine1 d_fine2 d_fine3 d_locked d_track]
++ [q_dac0 q_dac1 q_dac2 q_dac3 q_dac4 q_dac5 q_fine0 q_fine1 q_fine2 q_fine3 q_locked q_track] logic_out
 * An unknown logic output reads 0, so the operating point starts with every
 * DAC bit low. With the default mid-rail level the operating point fell into
 * a state with every logic-driven pin at mid-rail and the DAC reference wrong.
@@ -85,5 +85,6 @@ xbuf5 q_dac5 0 0 vdd_logic vdd_logic dac5 sky130_fd_sc_hd__buf_2
 xbuf6 q_fine0 0 0 vdd_logic vdd_logic fine0 sky130_fd_sc_hd__buf_2
 xbuf7 q_fine1 0 0 vdd_logic vdd_logic fine1 sky130_fd_sc_hd__buf_2
 xbuf8 q_fine2 0 0 vdd_logic vdd_logic fine2 sky130_fd_sc_hd__buf_2
-xbuf9 q_locked 0 0 vdd_logic vdd_logic locked sky130_fd_sc_hd__buf_2
-xbuf10 q_track 0 0 vdd_logic vdd_logic track sky130_fd_sc_hd__buf_2
+xbuf9 q_fine3 0 0 vdd_logic vdd_logic fine3 sky130_fd_sc_hd__buf_2
+xbuf10 q_locked 0 0 vdd_logic vdd_logic locked sky130_fd_sc_hd__buf_2
+xbuf11 q_track 0 0 vdd_logic vdd_logic track sky130_fd_sc_hd__buf_2

@@ -8,7 +8,7 @@ whole_slow: mootrim locking in the slow range, logic in d_cosim
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save clk_in out rst_n locked track late cal_clk dac0 dac1 dac2 dac3 dac4 dac5 fine0 fine1 fine2 code0 code6
+save clk_in out rst_n locked track late cal_clk dac0 dac1 dac2 dac3 dac4 dac5 fine0 fine1 fine2 fine3 code0 code6
 + xdut.long_in xdut.long_out xdut.short_in xdut.short_out
 + vdd#branch vline#branch vrep#branch vbias#branch vlogic#branch
 tran 10p 600n 0 100p
@@ -17,7 +17,7 @@ let long_in = xdut.long_in
 let long_out = xdut.long_out
 let short_in = xdut.short_in
 let short_out = xdut.short_out
-wrdata whole_slow.dat clk_in out rst_n locked track late cal_clk dac0 dac1 dac2 dac3 dac4 dac5 fine0 fine1 fine2 code0 code6
+wrdata whole_slow.dat clk_in out rst_n locked track late cal_clk dac0 dac1 dac2 dac3 dac4 dac5 fine0 fine1 fine2 fine3 code0 code6
 + long_in long_out short_in short_out
 + vdd#branch vline#branch vrep#branch vbias#branch vlogic#branch
 .endc

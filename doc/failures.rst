@@ -36,6 +36,16 @@ No reset edge in Icarus
    unknown. The testbench starts ``rst_n`` unknown, so the first reset is a
    real edge.
 
+Limit cycle at a code move
+   The first sub-step counted 0 to 7 and jumped 7 to 0 on a move up. When
+   the balance lay between (n, 7) and (n+1, 0), one sub-step apart, the
+   6-bit code toggled between n and n+1 every eight decisions for ever, in
+   about one lock point in eight. An Icarus bench with the balance placed
+   there showed it (40/7 for eight decisions, then 41/0 for eight). The
+   sub-step now counts 0 to 15 and a move jumps 15 to 7 or 0 to 8, so
+   ``8 dac + fine`` is unchanged by a move and every balance can be dithered
+   on without one.
+
 Measurement code
 ----------------
 
@@ -45,6 +55,24 @@ Delays mixed from two codes
    in the window leaves after the next code change and reads both codes.
    ``window_delays`` now keeps only edges that enter and leave inside the
    window.
+
+Code step read as a lost pulse
+   The pairing called any jump of half a period between successive delays a
+   lost pulse. A 0 to 63 or 64 to 127 step moves the delay by 63 LSB, which
+   is more than half a period once full scale is 1.6% long, still inside the
+   limit. A synthetic record with a 1.02 ns step at 2 ns failed. The limit is
+   now 0.75 periods against the median of the five delays before, which also
+   catches an extra pulse that shifts the pairing in two half-period steps.
+
+Walking code called settled
+   The settling figure took the last code of the run as final, so a code
+   still walking up at one code per 64 periods read 182.6 cycles. It is now
+   printed only when at least eight decisions follow the last 6-bit move and
+   ``fine0`` takes both values over the last eight of them, and when the
+   main line's code-127 delay has drifted by 0.3% or less between its first
+   window and the end of the run. A loop parked at a DAC end toggles
+   ``fine0`` on its way to the end of the sub-step, so the check uses the
+   last eight decisions and not all of them.
 
 Delay line, DAC and bias
 ------------------------
@@ -91,6 +119,48 @@ First edge after a code change
    the junction of its switch clamps and that edge is slower (0.43 ns after
    a change from code 127 to code 1). The benches measure only edges after
    the first one of each window.
+
+Starving PMOS without headroom at ss
+   A standard-threshold starving PMOS sized for a 0.37 V saturation voltage
+   put the PMOS gate line at 0.11 to 0.2 V at ss, so the NMOS device that
+   sinks the diode current left saturation and full scale stayed above
+   2.74 ns at any current (operating point of the bias at 100 to 300 uA).
+   The starving PMOS went back to W=150, L=0.3 at about 0.16 V.
+
+Switching devices set the ss lock current
+   The switching devices sit in series with the starving devices and see
+   the previous node's slow ramp, so at ss, 1.62 V and -40 C they limit the
+   current. Lock searches over cell variants gave a ss to ff current ratio
+   of 3.6, 2.55, 2.22 and 2.03 for lvt switches of 8/3, 8/6, 10/8 and
+   12/10 um, while D0 at ff grew from 1.22 to 1.77 periods. The switches are
+   8 um PMOS and 6 um NMOS, which fits the DAC at every corner but leaves
+   tt and ff short of pulse margin.
+
+Bias gain drift over corners
+   The bias mirrors outside the starving ratio had L=0.5 and 1, and their
+   drains move with the supply, so the starving current per DAC microampere
+   fell 23% from ff to ss (operating point at 100 uA). L=2 mirrors brought
+   the ratio to 0.93 and the lock spread from 2.19 to 1.98.
+
+Unit switch lag
+   The 3.2 um unit switch lagged its node by 3.92 ps at ss, against 3 ps.
+   It is 4.8 um per unit now, which raised D0 from 1.13 to 1.32 periods at
+   tt and from 1.33 to 1.57 at ff (``line_pulse``).
+
+Sub-step cells from stacked units
+   Sub-step cells made of 8, 4 and 2 unit devices in series carried 0.875,
+   0.89 and 0.93 of their nominal share at tt (0.86 to 0.94 over corners),
+   so the carry gap was 0.2 LSB. The sub-step cells now sit on a gate line
+   of their own, set from one unit's current into a diode of eight units
+   with both ends cascoded to the outputs' drain voltage.
+
+Slow DAC settling after a carry
+   With plain on/off switches, a write from 31/7 to 32/0 was still 0.6 to
+   1.2 LSB off after 8 ns. The channel charge of the off units, in triode,
+   kicked the unit gate line by 20.7 mV, which recovers with about 40 ns.
+   Every branch now steers its current to the output or to a dump node, and
+   the same write settles to 0.004 LSB. A 16-code search write still leaves
+   0.11 to 0.22 LSB after 8 ns (``dac_settle``).
 
 Receiver, launch, arbiter and driver
 ------------------------------------
@@ -164,6 +234,11 @@ Slow rise of the fine current
    crept up, and tracking walked three codes past the balance in 400 ns (a
    code wander of 3 at tt and ss). That device is now L=1, and the rise
    takes 20 to 39 ns.
+
+First pulse lost in ``line_pulse``
+   The first clock pulse after the operating point is lost in the line, so
+   pairing by index read full scale a whole period long (3.57 ns). The bench
+   starts with one wide pulse, which every line passes.
 
 Whole-circuit benches
 ---------------------

@@ -16,7 +16,7 @@ COLUMNS = {
     "late": "late",
     "cal_clk": "cal_clk",
     **{f"dac{bit}": f"dac{bit}" for bit in range(6)},
-    **{f"fine{bit}": f"fine{bit}" for bit in range(3)},
+    **{f"fine{bit}": f"fine{bit}" for bit in range(4)},
     "code0": "code0",
     "code6": "code6",
     "long_in": "long_in",
@@ -74,7 +74,7 @@ def loop_state(data, vdd):
     # The logic's output cells differ by up to a few hundred ps, so codes
     # held for under a quarter period are passing states, not writes
     code = calib.decode_code([data[f"dac{bit}"] for bit in range(6)], vdd)
-    fine = calib.decode_code([data[f"fine{bit}"] for bit in range(3)], vdd)
+    fine = calib.decode_code([data[f"fine{bit}"] for bit in range(4)], vdd)
     events = calib.code_events(t, code, min_hold=period / 4)
     last_move = float(events[0][-1])
 
@@ -289,6 +289,20 @@ def code127_drift(data, vdd, loop=None, path=None):
     return 100 * (last - path.delay[127]) / last
 
 
+def one_way_count(fine, least=BALANCE_DECISIONS):
+    """Why the last `least` sub-steps show a count that never turns back, or None.
+
+    The 4-bit sub-step can count for up to 15 decisions without a code move,
+    so fine0 toggling alone does not prove a dither.
+    """
+    last = np.asarray(fine)[-least:]
+    steps = np.diff(last)
+    if np.any(steps > 0) and np.any(steps < 0):
+        return None
+    return (f"the sub-step counts one way, from {int(last[0])} to {int(last[-1])}, over the last {least} "
+            f"decisions after the last code move")
+
+
 def figures(data, vdd, wander=False):
     """Every figure of a whole-circuit run, and a plain line for each one withheld.
 
@@ -327,6 +341,8 @@ def figures(data, vdd, wander=False):
     # SETTLING
     withheld = []
     shortfall = calib.balance_shortfall(loop.fine[loop.decisions] & 1, BALANCE_DECISIONS)
+    if shortfall is None:
+        shortfall = one_way_count(loop.fine[loop.decisions], BALANCE_DECISIONS)
     if shortfall:
         withheld.append(shortfall)
     if drift is None:

@@ -1,7 +1,7 @@
 // Co-simulation wrapper that packs the calibration ports into one input and one output vector.
 module mootrim_cal_cosim (
     input  logic [2:0]  din,   // {late, rst_n, cal_clk}
-    output logic [10:0] dout   // {track, locked, fine[2:0], dac[5:0]}
+    output logic [11:0] dout   // {track, locked, fine[3:0], dac[5:0]}
 );
 
     mootrim_cal core (
@@ -9,9 +9,9 @@ module mootrim_cal_cosim (
         .rst_n   (din[1]),
         .late    (din[2]),
         .dac     (dout[5:0]),
-        .fine    (dout[8:6]),
-        .locked  (dout[9]),
-        .track   (dout[10])
+        .fine    (dout[9:6]),
+        .locked  (dout[10]),
+        .track   (dout[11])
     );
 
 endmodule

@@ -2,7 +2,7 @@
 * lines placed side by side on a 60 um pitch and the small blocks between them.
 
 .subckt mootrim clk_in out code0 code1 code2 code3 code4 code5 code6 range rst_n iref
-+ cal_clk late dac0 dac1 dac2 dac3 dac4 dac5 fine0 fine1 fine2 locked track
++ cal_clk late dac0 dac1 dac2 dac3 dac4 dac5 fine0 fine1 fine2 fine3 locked track
 + vdd vdd_line vdd_rep vdd_bias vss
 
 * RECEIVER
@@ -36,7 +36,7 @@ cng_rep ng_rep vss 9f
 * CALIBRATION LOOP
 xlaunch ck rst_n long_in short_in cal_clk vdd vss mootrim_launch
 xarbiter long_out short_out late vdd vss mootrim_arbiter
-xdac iref dac0 dac1 dac2 dac3 dac4 dac5 fine0 fine1 fine2 imain irep vdd_bias vss mootrim_dac
+xdac iref dac0 dac1 dac2 dac3 dac4 dac5 fine0 fine1 fine2 fine3 imain irep vdd_bias vss mootrim_dac
 cimain imain vss 12f        $ 80 um to the main line's bias
 cirep irep vss 9f
 

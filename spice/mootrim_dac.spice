@@ -14,7 +14,7 @@ xon out inb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 * current either to sum or to dump, so its units stay saturated at one drain
 * voltage. Switching a unit off instead moved its channel charge onto vref and
 * vcas, and a carry from code 31 to 32 was still 0.6 to 1.2 LSB off after 8 ns.
-.subckt mootrim_dac_out out vref vsub vcas b0 b1 b2 b3 b4 b5 f0 f1 f2 n0 n1 n2 n3 n4 n5 g0 g1 g2 vdd vss
+.subckt mootrim_dac_out out vref vsub vcas b0 b1 b2 b3 b4 b5 f0 f1 f2 f3 n0 n1 n2 n3 n4 n5 g0 g1 g2 g3 vdd vss
 
 * CURRENT DEVICES
 xmb db vref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 mult=47 m=47 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 47 units and 2/8 make 0.6 I_nom
@@ -28,6 +28,7 @@ xm5 d5 vref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 mult=32 m=32 ad=0.58 as=0.58
 xf0 df0 vsub vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ units at 1/8 of the current
 xf1 df1 vsub vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xf2 df2 vsub vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xf3 df3 vsub vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 mult=8 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one LSB on the sub-step line, so it tracks fine0..2
 
 * SWITCHES TO SUM
 * Switches of the 1/8 units keep the density with length instead of width.
@@ -42,6 +43,7 @@ xs5 sum b5 d5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 mult=32 m=32 ad=0.145 as=
 xsf0 sum f0 df0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1/8 of the unit switch's W/L
 xsf1 sum f1 df1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.2 mult=2 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsf2 sum f2 df2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.2 mult=4 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsf3 sum f3 df3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.2 mult=8 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * SWITCHES TO DUMP
 xt0 dump n0 d0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -53,6 +55,7 @@ xt5 dump n5 d5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 mult=32 m=32 ad=0.145 as
 xtf0 dump g0 df0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xtf1 dump g1 df1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.2 mult=2 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xtf2 dump g2 df2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.2 mult=4 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtf3 dump g3 df3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.2 mult=8 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * CASCODES
 * The dump cascode holds dump at the voltage of sum, so a unit's drain hardly
@@ -61,20 +64,20 @@ xc out vcas sum vss sky130_fd_pr__nfet_01v8 w=5 l=1 mult=45 m=45 ad=1.45 as=1.45
 xcd vdd vcas dump vss sky130_fd_pr__nfet_01v8 w=5 l=1 mult=45 m=45 ad=1.45 as=1.45 pd=10.58 ps=10.58
 .ends mootrim_dac_out
 
-.subckt mootrim_dac iref dac0 dac1 dac2 dac3 dac4 dac5 fine0 fine1 fine2 imain irep vdd vss
-.param reference_units = 13
+.subckt mootrim_dac iref dac0 dac1 dac2 dac3 dac4 dac5 fine0 fine1 fine2 fine3 imain irep vdd vss
+.param reference_units = 22
 
 * REFERENCE
 * Every current device is a 2 by 4 um unit or a parallel group of them, and
 * I_nom is 78.75 units. With 20 uA into the reference, I_nom in uA is 1575
-* over reference_units (13 gives 121 uA, 10 gives 158 uA, 26 gives 61 uA).
+* over reference_units (22 gives 71.6 uA, 13 gives 121 uA, 10 gives 158 uA).
 * Above about 160 uA the units' overdrive eats the output headroom, so the
 * units must be widened as well.
 * The reference is cascoded like the outputs, so its units see the outputs'
 * drain voltage and the mirror ratio stays at the unit count over corners.
 xref rd iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 mult={reference_units} m={reference_units} ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrs rs vdd rd vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 mult={reference_units} m={reference_units} ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same density as the output switches
-xrc iref vcas rs vss sky130_fd_pr__nfet_01v8 w=5 l=1 mult=7 m=7 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ output cascode density at mid-code and 13 units
+xrc iref vcas rs vss sky130_fd_pr__nfet_01v8 w=5 l=1 mult=12 m=12 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ output cascode density at mid-code and 22 units
 cwr iref vss 10f
 
 * CASCODE BIAS
@@ -114,11 +117,12 @@ xd5 dac5 n5 b5 vdd vss mootrim_dac_driver
 xe0 fine0 g0 f0 vdd vss mootrim_dac_driver
 xe1 fine1 g1 f1 vdd vss mootrim_dac_driver
 xe2 fine2 g2 f2 vdd vss mootrim_dac_driver
+xe3 fine3 g3 f3 vdd vss mootrim_dac_driver
 
 * OUTPUTS
-xmain imain iref vsub vcas b0 b1 b2 b3 b4 b5 f0 f1 f2 n0 n1 n2 n3 n4 n5 g0 g1 g2 vdd vss mootrim_dac_out
-xrep_a irep iref vsub vcas b0 b1 b2 b3 b4 b5 f0 f1 f2 n0 n1 n2 n3 n4 n5 g0 g1 g2 vdd vss mootrim_dac_out
-xrep_b irep iref vsub vcas b0 b1 b2 b3 b4 b5 f0 f1 f2 n0 n1 n2 n3 n4 n5 g0 g1 g2 vdd vss mootrim_dac_out
+xmain imain iref vsub vcas b0 b1 b2 b3 b4 b5 f0 f1 f2 f3 n0 n1 n2 n3 n4 n5 g0 g1 g2 g3 vdd vss mootrim_dac_out
+xrep_a irep iref vsub vcas b0 b1 b2 b3 b4 b5 f0 f1 f2 f3 n0 n1 n2 n3 n4 n5 g0 g1 g2 g3 vdd vss mootrim_dac_out
+xrep_b irep iref vsub vcas b0 b1 b2 b3 b4 b5 f0 f1 f2 f3 n0 n1 n2 n3 n4 n5 g0 g1 g2 g3 vdd vss mootrim_dac_out
 cwm imain vss 20f
 cwp irep vss 20f
 .ends mootrim_dac

@@ -24,4 +24,4 @@ def test_calibration_logic_bench(tmp_path):
     assert unknowns and summary, output
     assert int(unknowns.group(1)) == 0, output
     assert int(summary.group(2)) == 0, output
-    assert int(summary.group(1)) > 350, output
+    assert int(summary.group(1)) > 1100, output

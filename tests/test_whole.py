@@ -8,8 +8,8 @@ import pytest
 from mootrim import whole
 from mootrim.errors import MeasureError
 from mootrim.waves import TableError
-from mootrim.whole import (COLUMNS, figures, load, lock_figures, mean_power, output_figures, replica_figures,
-                           skew_code, skew_windows)
+from mootrim.whole import (COLUMNS, figures, load, lock_figures, mean_power, one_way_count, output_figures,
+                           replica_figures, skew_code, skew_windows)
 
 VDD = 1.8
 PERIOD = 2e-9
@@ -52,16 +52,16 @@ def loop_states(balance, decisions):
         else:
             track = track or (locked and late != previous)
             locked = True
-            fine = min(fine + 1, 7) if late else max(fine - 1, 0)
+            counted = min(fine + 1, 15) if late else max(fine - 1, 0)
             agree = run != 0 and late == previous
-            if agree and run == 7:
-                run = 0
-                if late and dac != 63:
-                    dac, fine = dac + 1, 0
-                elif not late and dac != 0:
-                    dac, fine = dac - 1, 7
+            # a move re-encodes a count at its end, so 8 dac + fine goes on by one
+            if agree and run == 7 and late and counted == 15 and dac != 63:
+                dac, fine, run = dac + 1, 7, 0
+            elif agree and run == 7 and not late and counted == 0 and dac != 0:
+                dac, fine, run = dac - 1, 8, 0
             else:
-                run = run + 1 if agree else 1
+                fine = counted
+                run = min(run + 1, 7) if agree else 1
             previous = late
         states.append((dac, fine, locked, track, late))
     return states
@@ -139,7 +139,7 @@ def run(balance=lambda k: BALANCE, cycles=272, early_scale=1.0, dac_gain=0.0, st
     for bit in range(6):
         times = [time + (80 + 30 * bit) * 1e-12 for time in decisions]
         waves[f"dac{bit}"] = logic(toggles(times, [(state[0] >> bit) & 1 for state in states]))
-    for bit in range(3):
+    for bit in range(4):
         times = [time + (90 + 30 * bit) * 1e-12 for time in decisions]
         waves[f"fine{bit}"] = logic(toggles(times, [(state[1] >> bit) & 1 for state in states]))
     waves["locked"] = logic(toggles([time + 100e-12 for time in decisions], [state[2] for state in states]))
@@ -268,23 +268,25 @@ def test_sub_step_bits_are_read_in_order():
 # SETTLING
 
 def test_walk_that_stops_counts_its_entry_into_the_band():
-    # the search sees the balance two codes low, and tracking walks up twice
-    result, notes = figures(run(balance=lambda k: (38 if k <= 6 else 40) * 8 + 3.5), VDD, wander=True)
+    # the search sees the balance three codes low, and tracking walks up twice
+    result, notes = figures(run(balance=lambda k: (38 if k <= 6 else 41) * 8 + 3.5, cycles=300), VDD, wander=True)
     assert notes == []
     assert result["sar_code"] == 38
     assert result["lock_code"] == 40
-    # the move to 39 at decision 14 enters the band, bit 0 changes 80 ps after
-    # cal_clk, and the code is read to the sample
-    assert result["settle_cycles"] == pytest.approx(6 + 8 * 14 + 80e-12 / PERIOD, abs=0.03)
+    # the sub-step counts from 4 and reaches 15 at decision 17, whose move to
+    # 39 enters the band; bit 0 changes 80 ps after cal_clk, and the code is
+    # read to the sample
+    assert result["settle_cycles"] == pytest.approx(6 + 8 * 17 + 80e-12 / PERIOD, abs=0.03)
     assert result["code_wander"] == 2
-    assert result["decisions_after_move"] == 10
-    assert result["balance_code"] == pytest.approx(40 + 31 / 80)
+    # after the move to 40 at decision 25 the sub-step counts 8 to 12, then dithers 11, 12
+    assert result["decisions_after_move"] == 11
+    assert result["balance_code"] == pytest.approx(40 + (8 + 9 + 10 + 11 + 4 * 12 + 3 * 11) / 11 / 8)
 
 
 def test_walk_after_the_windows_moves_code_127():
     # the main line follows the DAC: the first code-127 window sees code 38
-    balance = lambda k: (38 if k <= 6 else 40) * 8 + 3.5  # noqa: E731
-    result, notes = figures(run(balance=balance, dac_gain=0.015), VDD)
+    balance = lambda k: (38 if k <= 6 else 41) * 8 + 3.5  # noqa: E731
+    result, notes = figures(run(balance=balance, dac_gain=0.015, cycles=300), VDD)
     assert "settle_cycles" not in result
     assert result["code127_drift_pct"] == pytest.approx(drift_pct(1.03), rel=1e-6)
     assert notes == [f"settle_cycles not printed: code-127 delay moved by {drift_pct(1.03):+.3g}% from its "
@@ -337,7 +339,7 @@ FAILURES = {
     "marker pulse not found at the input": dict(marker=False),
     "skew-code windows not found": dict(codes127=False),
     "too few clean edges": dict(step=3),
-    "DAC code moved inside a window": dict(balance=lambda k: BALANCE + (200 if k >= 7 else 0),
+    "DAC code moved inside a window": dict(balance=lambda k: BALANCE - (200 if k >= 7 else 0),
                                            window0=RELEASE + 100.5 * PERIOD),
 }
 
@@ -483,6 +485,18 @@ def test_mean_power_sign_and_size():
         mean_power(t, np.zeros_like(t), 1.8, 0, 0.05e-9)
 
 
+def test_one_way_count_reads_the_last_decisions_in_both_directions():
+    assert one_way_count([3, 4, 3, 4, 3, 4, 3, 4]) is None
+    assert one_way_count([9, 10, 11, 12, 11, 10, 9, 8]) is None
+    # the first value lies before the last eight and turns back, which must not count
+    assert one_way_count([6, 5, 6, 7, 8, 9, 10, 11, 12]) == ("the sub-step counts one way, from 5 to 12, "
+                                                             "over the last 8 decisions after the last code move")
+    assert one_way_count([11, 12, 11, 10, 9, 8, 7, 6, 5]).startswith("the sub-step counts one way, from 12 to 5,")
+    assert one_way_count([15] * 8).startswith("the sub-step counts one way, from 15 to 15,")
+    with pytest.raises(TypeError):
+        one_way_count(["3", "4", "x", "4", "3", "4", "3", "4"])
+
+
 # POST SCRIPT
 
 @pytest.fixture(scope="module")
@@ -552,10 +566,23 @@ def test_post_fails_when_the_loop_never_locks(post, tmp_path, monkeypatch, capsy
     assert notes == ["loop not measured, lock not found: locked rose 0 times, expected once"]
 
 
-def test_balance_across_the_carry_gives_no_settling():
-    # Between (40, 7) and (41, 0) the sub-step parks at an end and the 6-bit
-    # code toggles every eight decisions, so the run never shows balance.
+def test_balance_across_the_old_carry_settles():
+    # Between (40, 7) and (41, 0) the sub-step dithers 7, 8 on code 40
+    # without a move, where a 3-bit sub-step toggled the 6-bit code for ever.
     result, notes = figures(run(balance=lambda k: 40 * 8 + 7.5), VDD, wander=True)
+    assert notes == []
+    assert result["settle_cycles"] == pytest.approx(62.05, abs=1e-6)
+    assert result["code_wander"] == 0
+    assert result["fine_duty"] == pytest.approx(0.5)
+    assert result["balance_code"] == pytest.approx(40 + (5 + 6 + 7 + 8 + 11 * 7 + 11 * 8) / 26 / 8)
+
+
+def test_sub_step_still_counting_gives_no_settling():
+    # The balance moves up 11 sub-steps after decision 24, so the sub-step
+    # climbs from 3 or 4 to 12 without a move by the end of the run. fine0
+    # toggles on the way, but the count never turns back.
+    result, notes = figures(run(balance=lambda k: BALANCE + (11 if k > 24 else 0)), VDD, wander=True)
     assert "settle_cycles" not in result
-    assert result["code_wander"] == 1
-    assert notes == ["settle_cycles not printed: only 2 decisions after the last code move, need 8"]
+    assert result["code_wander"] == 0
+    assert notes == ["settle_cycles not printed: the sub-step counts one way, from 5 to 12, over the last 8 "
+                     "decisions after the last code move"]

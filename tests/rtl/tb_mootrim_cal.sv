@@ -7,7 +7,7 @@ module tb_mootrim_cal;
     logic       rst_n;              // unknown until the first reset, like a supply ramp
     logic       late    = 1'bx;
     logic [5:0] dac;
-    logic [2:0] fine;
+    logic [3:0] fine;
     logic       locked;
     logic       track;
 
@@ -16,6 +16,7 @@ module tb_mootrim_cal;
     int unknowns = 0;
 
     int balances[9] = '{0, 1, 31, 32, 33, 45, 62, 63, 64};
+    int pairs[5]    = '{0, 31, 40, 62, 63};    // codes n of the balances between n and n + 1
 
     mootrim_cal dut (
         .cal_clk (cal_clk),
@@ -53,7 +54,7 @@ module tb_mootrim_cal;
     endtask
 
     task automatic check_state(input int code, input int sub, input string what);
-        check(dac == 6'(code) && fine == 3'(sub),
+        check(dac == 6'(code) && fine == 4'(sub),
               $sformatf("%s: expected code %0d sub-step %0d", what, code, sub));
     endtask
 
@@ -64,7 +65,7 @@ module tb_mootrim_cal;
         rst_n = 1'b0;
         #5;
         check_known("in reset");
-        check(dac == 6'd32 && fine == 3'd0 && !locked && !track,
+        check(dac == 6'd32 && fine == 4'd0 && !locked && !track,
               "reset state is code 32, sub-step 0, unlocked, filter off");
         rst_n = 1'b1;
         #3;
@@ -92,15 +93,15 @@ module tb_mootrim_cal;
     task automatic search(input int balance, input logic first);
         reset();
         decide(first);
-        check(dac == 6'd32 && fine == 3'd0, "first decision leaves code 32");
+        check(dac == 6'd32 && fine == 4'd0, "first decision leaves code 32");
         repeat (5) begin
             decide(dac < balance);
             check(!locked, "not locked during the search");
-            check(fine == 3'd0, "sub-step held at 0 during the search");
+            check(fine == 4'd0, "sub-step held at 0 during the search");
         end
         decide(dac < balance);
         check(!locked, "not locked right after the last search step");
-        check(fine == 3'd4, "last search step sets the sub-step to 4");
+        check(fine == 4'd4, "last search step sets the sub-step to 4");
         check(!track, "filter off during the search");
     endtask
 
@@ -114,49 +115,104 @@ module tb_mootrim_cal;
 
     // CLOSED LOOP
     // The arbiter reads late while the current, in sub-steps, is below the
-    // balance. After the search and four decisions the current stays on the
-    // two levels around the balance, and the filter opens at the first reversal.
-    task automatic closed_loop(input real balance);
-        int  low;
-        int  high;
-        int  last;
-        int  jumps;
-        int  strays;
-        bit  reversed;
-        bit  track_ok;
+    // balance. The search sees the balance `offset` sub-steps away from where
+    // tracking sees it. Every decision must move the current by one sub-step
+    // at most, and the last `quiet` decisions must hold the code, dither fine0
+    // and stay on the two levels around the balance.
+    task automatic closed_loop(input real balance, input int offset, input int count, input int quiet);
+        int   low;
+        int   high;
+        int   last;
+        int   jumps;
+        int   strays;
+        int   moves;
+        int   last_move;
+        bit   reversed;
+        bit   track_ok;
+        bit   seen_low;
+        bit   seen_high;
         logic previous;
-        low  = (balance < 0.0) ? 0 : ((balance > 511.0) ? 511 : $floor(balance));
-        high = (balance < 0.0) ? 0 : ((balance > 511.0) ? 511 : $ceil(balance));
+        high = (balance < 0.0) ? 0 : ((balance > 519.0) ? 519 : $ceil(balance));
+        low  = (high > 0 && balance <= 519.0) ? high - 1 : high;
         reset();
         decide(1'b0);
-        repeat (6) decide(real'(level()) < balance);
-        check(dac == ((balance < 0.0) ? 6'd0 : ((balance > 504.0) ? 6'd63 : 6'(int'($floor(balance / 8.0))))),
-              $sformatf("search result for balance %0.1f sub-steps", balance));
-        last     = level();
-        jumps    = 0;
-        strays   = 0;
-        reversed = 1'b0;
-        track_ok = 1'b1;
-        for (int k = 0; k < 60; k++) begin
-            logic decision;
+        repeat (6) decide(real'(level()) < balance - offset);
+        check(dac == ((balance - offset < 0.0) ? 6'd0
+                      : ((balance - offset > 504.0) ? 6'd63 : 6'(int'($floor((balance - offset) / 8.0))))),
+              $sformatf("search result for balance %0.1f sub-steps", balance - offset));
+        last      = level();
+        jumps     = 0;
+        strays    = 0;
+        moves     = 0;
+        last_move = -1;
+        reversed  = 1'b0;
+        track_ok  = 1'b1;
+        seen_low  = 1'b0;
+        seen_high = 1'b0;
+        for (int k = 0; k < count; k++) begin
+            logic       decision;
+            logic [5:0] code;
             decision = real'(level()) < balance;
             if (k > 0 && decision != previous)
                 reversed = 1'b1;
             previous = decision;
+            code = dac;
             decide(decision);
-            if ((level() - last > 1 || last - level() > 1))
+            if (level() - last > 1 || last - level() > 1)
                 jumps++;
-            if (k >= 3 && level() != low && level() != high)
-                strays++;
+            if (dac != code) begin
+                moves++;
+                last_move = k;
+            end
+            if (k >= count - quiet) begin
+                if (level() != low && level() != high)
+                    strays++;
+                if (fine[0])
+                    seen_high = 1'b1;
+                else
+                    seen_low = 1'b1;
+            end
             if (track != reversed)
                 track_ok = 1'b0;
             last = level();
         end
         check(locked, "closed loop locks");
         check(jumps == 0, $sformatf("current moves by one sub-step at most, balance %0.1f", balance));
-        check(strays == 0, $sformatf("levels %0d and %0d only after four decisions, balance %0.1f",
-                                     low, high, balance));
+        check(last_move < count - quiet,
+              $sformatf("code holds over the last %0d decisions, balance %0.1f, %0d moves, last at %0d",
+                        quiet, balance, moves, last_move));
+        check(strays == 0, $sformatf("levels %0d and %0d only at the end, balance %0.1f", low, high, balance));
+        if (low != high)
+            check(seen_low && seen_high, $sformatf("fine0 dithers, balance %0.1f", balance));
         check(track_ok, $sformatf("filter enable follows the first reversal, balance %0.1f", balance));
+    endtask
+
+    // REFERENCE MODEL
+    // Written on the current in sub-steps: a move re-encodes the count that
+    // reached the end of the sub-step, so the level itself never jumps.
+    int model_dac;
+    int model_fine;
+    int model_run;
+    int model_previous;
+
+    task automatic model_track(input logic value);
+        int counted;
+        bit agree;
+        counted = value ? ((model_fine < 15) ? model_fine + 1 : 15) : ((model_fine > 0) ? model_fine - 1 : 0);
+        agree   = model_run > 0 && model_previous == int'(value);
+        if (agree && model_run >= 7 && value && counted == 15 && model_dac < 63) begin
+            model_dac += 1;
+            model_fine = counted - 8;
+            model_run  = 0;
+        end else if (agree && model_run >= 7 && !value && counted == 0 && model_dac > 0) begin
+            model_dac -= 1;
+            model_fine = counted + 8;
+            model_run  = 0;
+        end else begin
+            model_fine = counted;
+            model_run  = agree ? ((model_run < 7) ? model_run + 1 : 7) : 1;
+        end
+        model_previous = int'(value);
     endtask
 
     // CASES
@@ -199,51 +255,69 @@ module tb_mootrim_cal;
         check_state(44, 6, "sub-step counts up three");
         check(track, "filter stays on");
 
-        // Carry up: the count saturates at 7, and the eighth decision moves
+        // Four bits: counts through 7 and 8 without a move
         calibrate(45);
         repeat_decision(1'b1, 2);
-        check_state(44, 7, "sub-step reaches 7 in three decisions");
+        check_state(44, 7, "sub-step reaches 7");
+        decide(1'b1);
+        check_state(44, 8, "sub-step counts past 7 into its fourth bit");
         repeat_decision(1'b1, 4);
-        check_state(44, 7, "sub-step saturates at 7, no move after 7 agreeing decisions");
+        check_state(44, 12, "eight agreeing decisions, sub-step not at its end, no move");
         check(!track, "no filter while decisions agree");
+
+        // Move up once the sub-step reaches 15
+        decide(1'b1);
+        check_state(44, 13, "ninth agreeing decision counts on");
+        decide(1'b1);
+        check_state(44, 14, "tenth agreeing decision counts on");
         held = level();
         decide(1'b1);
-        check_state(45, 0, "eighth agreeing decision moves up and clears the sub-step");
-        check(level() == held + 1, "carry up moves the current by one sub-step");
-        repeat_decision(1'b1, 6);
-        check_state(45, 6, "run restarts after a move, sub-step counts on");
+        check_state(45, 7, "count reaching 15 after eight agreeing decisions moves up, 15 to 7");
+        check(level() == held + 1, "move up steps the current by one sub-step");
+
+        // Next move after eight agreeing decisions and not seven
+        repeat_decision(1'b1, 7);
+        check_state(45, 14, "seven agreeing decisions after a move, no move");
+        held = level();
         decide(1'b1);
-        check_state(45, 7, "no move after 7 more");
-        decide(1'b1);
-        check_state(46, 0, "second move after 8 more");
+        check_state(46, 7, "eighth agreeing decision after a move moves up");
+        check(level() == held + 1, "second move up steps by one sub-step");
         check(!track, "no filter after moves in one direction");
 
-        // Carry down with a disagreeing decision inside the run
+        // Move down with a disagreeing decision inside the run
         decide(1'b0);
         check(track, "filter on at the first reversal after moves");
-        check_state(46, 0, "sub-step saturates at 0");
+        check_state(46, 6, "reversal counts down");
         repeat_decision(1'b0, 5);
-        check_state(46, 0, "no move after 6 agreeing early decisions");
+        check_state(46, 1, "six agreeing early decisions");
         decide(1'b1);
-        check_state(46, 1, "disagreeing decision counts up");
-        repeat_decision(1'b0, 7);
-        check_state(46, 0, "disagreement restarted the run, no move after 7");
+        check_state(46, 2, "disagreeing decision counts up");
+        repeat_decision(1'b0, 6);
+        check_state(46, 0, "sub-step saturates at 0");
+        decide(1'b0);
+        check_state(46, 0, "no move after 7 agreeing early decisions, disagreement restarted the run");
         held = level();
         decide(1'b0);
-        check_state(45, 7, "eighth agreeing early decision moves down and fills the sub-step");
-        check(level() == held - 1, "carry down moves the current by one sub-step");
+        check_state(45, 8, "eighth agreeing early decision moves down, 0 to 8");
+        check(level() == held, "move down with a saturated count keeps the current");
         check(track, "filter stays on through a move");
+        repeat_decision(1'b0, 7);
+        check_state(45, 1, "seven agreeing decisions after a move down, no move");
+        held = level();
+        decide(1'b0);
+        check_state(44, 8, "eighth agreeing decision after a move moves down");
+        check(level() == held - 1, "move down steps by one sub-step");
 
         // Saturation at the top
         calibrate(64);
         check(dac == 6'd63, "balance above the range locks at 63");
         repeat_decision(1'b1, 24);
-        check_state(63, 7, "saturates at code 63, sub-step 7");
+        check_state(63, 15, "saturates at code 63, sub-step 15");
         check(!track, "no reversal at the top");
-        repeat_decision(1'b0, 7);
-        check_state(63, 0, "seven early decisions empty the sub-step at 63");
+        repeat_decision(1'b0, 14);
+        check_state(63, 1, "fourteen early decisions count down from 15");
         decide(1'b0);
-        check_state(62, 7, "leaves 63 after 8 early decisions");
+        check_state(62, 8, "leaves 63 when the count reaches 0");
 
         // Saturation at the bottom
         search(0, 1'b0);
@@ -251,61 +325,89 @@ module tb_mootrim_cal;
         repeat_decision(1'b0, 24);
         check_state(0, 0, "saturates at code 0, sub-step 0");
         check(!track, "no reversal at the bottom");
-        repeat_decision(1'b1, 7);
-        check_state(0, 7, "seven late decisions fill the sub-step at 0");
+        repeat_decision(1'b1, 14);
+        check_state(0, 14, "fourteen late decisions count up from 0");
         decide(1'b1);
-        check_state(1, 0, "leaves 0 after 8 late decisions");
+        check_state(1, 7, "leaves 0 when the count reaches 15");
 
-        // Closed loop at balances across the range
-        closed_loop(-3.0);
-        closed_loop(0.5);
-        closed_loop(4.5);
-        closed_loop(7.5);
-        closed_loop(8.5);
-        closed_loop(255.5);
-        closed_loop(256.5);
-        closed_loop(362.3);
-        closed_loop(367.7);
-        closed_loop(503.5);
-        closed_loop(510.5);
-        closed_loop(600.0);
+        // Closed loop at every sub-step position between two codes, from the
+        // search and from two codes on either side
+        foreach (pairs[i]) begin
+            for (int position = 0; position < 8; position++) begin
+                closed_loop(8.0 * pairs[i] + position + 0.5, 0, 60, 50);
+                if (pairs[i] >= 2)
+                    closed_loop(8.0 * pairs[i] + position + 0.5, 16, 100, 40);
+                if (pairs[i] <= 61)
+                    closed_loop(8.0 * pairs[i] + position + 0.5, -16, 100, 40);
+            end
+        end
 
-        // Random runs of decisions, both ways across many codes
+        // The old limit cycle: between (n, 7) and (n + 1, 0), approached from
+        // one code above and one code below
+        closed_loop(40 * 8 + 7.5, 8, 120, 60);
+        closed_loop(40 * 8 + 7.5, -8, 120, 60);
+        closed_loop(40 * 8 + 7.5, 3, 120, 60);
+        closed_loop(40 * 8 + 7.5, -3, 120, 60);
+
+        // Balances at and beyond the ends of the DAC
+        closed_loop(-3.0, 0, 60, 40);
+        closed_loop(0.0, 0, 60, 40);
+        closed_loop(519.0, 0, 60, 40);
+        closed_loop(600.0, 0, 60, 40);
+        check_state(63, 15, "balance above the range ends at 63/15");
+
+        // Random runs of decisions against the reference model
         calibrate(32);
         begin
             int   seed;
             int   last;
             int   jumps;
             int   moves;
-            int   early_moves;
+            int   short_runs;
+            int   mismatches;
+            int   agreeing;
             logic value;
-            seed        = 11;
-            jumps       = 0;
-            moves       = 0;
-            early_moves = 0;
-            value       = 1'b1;
-            last        = level();
+            logic prior;
+            seed           = 11;
+            jumps          = 0;
+            moves          = 0;
+            short_runs     = 0;
+            mismatches     = 0;
+            agreeing       = 1;
+            prior          = 1'b1;
+            model_dac      = int'(dac);
+            model_fine     = int'(fine);
+            model_run      = 1;
+            model_previous = 1;
+            last           = level();
             repeat (400) begin
                 int length;
                 length = 1 + ($random(seed) & 15);
                 value  = ($random(seed) & 1) ? 1'b1 : 1'b0;
                 repeat (length) begin
-                    int sub_before;
-                    sub_before = int'(fine);
+                    int code_before;
+                    code_before = int'(dac);
+                    agreeing    = (value == prior) ? agreeing + 1 : 1;
+                    prior       = value;
                     decide(value);
+                    model_track(value);
+                    if (int'(dac) != model_dac || int'(fine) != model_fine)
+                        mismatches++;
                     if (level() - last > 1 || last - level() > 1)
                         jumps++;
-                    if (dac != 6'(last / 8)) begin
+                    if (int'(dac) != code_before) begin
                         moves++;
-                        if (sub_before != (value ? 7 : 0))
-                            early_moves++;
+                        if (agreeing < 8)
+                            short_runs++;
+                        agreeing = 0;
                     end
                     last = level();
                 end
             end
+            check(mismatches == 0, $sformatf("random runs: %0d states differ from the model", mismatches));
             check(jumps == 0, "random runs: current moves by one sub-step at most");
             check(moves > 20, $sformatf("random runs: %0d code moves", moves));
-            check(early_moves == 0, "random runs: a code moves only with the sub-step at its end");
+            check(short_runs == 0, "random runs: a code moves only after eight agreeing decisions");
         end
 
         // Asynchronous reset while tracking
@@ -314,16 +416,15 @@ module tb_mootrim_cal;
         check(track, "filter on before the reset");
         late = 1'b1;
         #2 rst_n = 1'b0;
-        #1 check(dac == 6'd32 && fine == 3'd0 && !locked && !track, "reset acts without cal_clk");
+        #1 check(dac == 6'd32 && fine == 4'd0 && !locked && !track, "reset acts without cal_clk");
         check_known("in reset while tracking");
         #2 rst_n = 1'b1;
         decide(1'b0);
         check(dac == 6'd32, "first decision after a reset in lock is discarded");
         repeat (6) decide(dac < 20);
-        check(dac == 6'd19 && fine == 3'd4 && !locked, "search again after a reset in lock");
+        check(dac == 6'd19 && fine == 4'd4 && !locked, "search again after a reset in lock");
 
         $display("unknowns = %0d", unknowns);
-        $display("failures = %0d", failed);
         $display("%0d passed, %0d failed", passed, failed);
         $finish;
     end
