@@ -163,3 +163,119 @@ no simulation. Each case below held for the plan.
        lock, and its script refuses to report ``code_wander`` for a run that
        gives the code fewer than three chances to move.
      - ``whole`` (``code_wander``); ``tests/test_whole.py``
+
+Review of the first build
+-------------------------
+
+The first build was simulated at the three corners and its waveforms were
+read, and one line at a fixed bias was studied at tt and ff. The plan was
+revised, and the revised plan was reviewed once more (W rows). The status
+column gives the present state with the run that shows it. The runs are
+``signoff sim`` and ``signoff run signoff/mootrim.toml`` of 2026-12-20.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix and status
+     - Covered by
+   * - V1
+     - At 500 MHz and code 127 each starved node needs about half a period
+       to settle, so the high pulse shrinks from cell to cell and vanishes
+       at the lock currents of tt and ff.
+     - high
+     - Switching PMOS halved, switching devices and unit switch re-sized,
+       and a restoring buffer, eight cells and small starving devices tried.
+       Still open: ``line_pulse`` loses 6 pulses at tt and 8 at ff at 0.85
+       times the lock current, and none at ss.
+     - ``line_pulse`` at three corners (rows ``pulse_lost``,
+       ``pulse_duty``, ``line_d0``, ``line_ramp``, ``line_split``);
+       ``whole`` at tt and ff
+   * - V2
+     - A filter on the main gate line holds charge, so a skew-code step
+       moves the main current by 8 to 10% for microseconds.
+     - high
+     - The main bias block filters the DAC current on a small control node
+       (MOS resistor and a 6 by 6 um MIM) ahead of its own diode, so the gate
+       lines stay at low impedance. Filter tau 0.2 to 1.07 us
+       (``bias_filter``).
+     - ``main_step`` at three corners (row ``main_replica``);
+       ``whole_slow``
+   * - V3
+     - The replica gate lines hold 5 to 6 pF of starving gate, so the
+       replica bias settles with tau 4 to 7 ns and the search decides on a
+       stale bias.
+     - high
+     - The replicas share one bias of two blocks in parallel; the copy
+       mirror was shortened. Still open: tau is 7.2 to 12 ns
+       (``bias_filter``), because every smaller starving device broke D0 or
+       the ss lock.
+     - ``bias_filter`` and ``dac_step`` at three corners (rows
+       ``replica_tau``, ``replica_residual``)
+   * - V4
+     - The settling figures did not show settling: a code still walking up
+       read 182.6 cycles.
+     - high
+     - ``settle_cycles`` is printed only with eight decisions after the
+       last move, ``fine0`` taking both values and the count turning back
+       over the last eight, and the main line's code-127 delay within 0.3%
+       of the end of the run.
+     - ``tests/test_whole.py``; ``whole``, ``whole_slow``
+   * - V5
+     - The survey reported a current that it never simulated.
+     - medium
+     - The survey reports only simulated currents and fails when full scale
+       misses 2 ns by more than 0.3%.
+     - ``survey``; ``tests/test_survey.py``
+   * - V7
+     - The power figure left out the logic's output cells.
+     - medium
+     - ``power_logic_mw`` is measured and added.
+     - ``whole`` at tt (row ``bias_power`` and ``power``)
+   * - V9
+     - The lock point could not be told apart from the main line's error.
+     - medium
+     - ``whole`` and ``whole_slow`` print ``replica_span_pct``, the
+       replicas' long minus short in percent of the period, over the
+       measurements after the last move.
+     - ``whole``, ``whole_slow``; the arbiter offset with seeds is not built
+       yet
+   * - V10
+     - One word, "lost", stood for five different clock-path failures.
+     - low
+     - Each failure prints its own reason.
+     - ``tests/test_whole.py``; ``whole``
+   * - W1
+     - With a 0.6 mW bias the replica tau stays at 2.8 to 6.8 ns.
+     - high
+     - Bias budget 1.5 mW (1.16 mW at tt, ``bias_filter``). The higher
+       saturation voltage of the plan left the starving PMOS and its mirror
+       without headroom at ss, so tau is still open (V3).
+     - ``bias_filter``; ``whole`` at tt (row ``bias_power``)
+   * - W2
+     - A main filter engaged at ``locked`` starts half a step from the
+       dither's mean.
+     - high
+     - The filter stays bypassed until ``track``, which rises at the first
+       reversal of the decisions after lock; its node is held on the diode
+       until then.
+     - logic testbench; ``whole`` (``code127_drift_pct``)
+   * - W4
+     - Separate replica diodes give 5 to 7% sigma of full scale.
+     - high
+     - The two replicas share one DAC output and one diode. The matching
+       runs with seeds are not built yet.
+     - ``bias_match`` (not built yet)
+   * - W5
+     - A one-step dither leaves the mean current half a step off the
+       balance.
+     - medium
+     - A 4-bit sub-step of 1/8 LSB, counted up and down, spans two codes; a
+       move jumps it by eight, so the current is continuous and every
+       balance is dithered on without a move. The first 3-bit count had a
+       limit cycle at the carry (see the design failures).
+     - logic testbench (closed-loop balances at every sub-step);
+       ``dac_dnl``, ``dac_settle``; ``whole``
