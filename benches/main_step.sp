@@ -30,9 +30,10 @@ rd5 d5_src dac5 1k
 rf2 hi fine2 1k
 
 * MAIN CLOCK
-* Pulse 2 is left out, so input and output edges pair from the gap.
+* Pulse 4 is left out, so input and output edges pair from the gap. The first
+* two pulses after the operating point can be lost in the line.
 vclk clk_pulse 0 pulse(0 {vdd} {0.5*period} {edge} {edge} {0.5*period-edge} {period})
-vmark clk_src clk_pulse pulse(0 {-vdd} {2.5*period} {edge} {edge} {0.5*period-edge} {10000*period})
+vmark clk_src clk_pulse pulse(0 {-vdd} {4.5*period} {edge} {edge} {0.5*period-edge} {10000*period})
 rclk clk_src clock 50
 
 * FILTER AND SKEW CODE

@@ -7,6 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from mootrim import calib, edges, waves  # noqa: E402
+from mootrim.errors import MeasureError  # noqa: E402
 
 PERIOD = 2e-9
 LAUNCH_PERIODS = 8
@@ -69,7 +70,15 @@ def main(argv=None):
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     data = waves.read_table(run / args.table)
     vdd = float(os.environ["SIGNOFF_VDD"])
-    for name, value in figures(data, vdd).items():
+
+    # A main line that loses pulses leaves its figures unprinted, so the row
+    # fails with no value and the reason is printed instead
+    try:
+        results = figures(data, vdd)
+    except MeasureError as error:
+        print(f"main line not measured, {error}")
+        return
+    for name, value in results.items():
         print(f"{name} = {value:.6g}")
 
 

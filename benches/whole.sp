@@ -2,6 +2,10 @@ whole: mootrim locking in the fast range, logic in d_cosim
 
 .param period=2n
 .param range_level=0
+* The first two pulses after the operating point are lost in the fast range,
+* so the marker is pulse 4.
+.param marker_periods=4.5
+.param release_periods=7.25
 .include $ROOT/benches/whole_rig.spi
 
 .control

@@ -1,4 +1,4 @@
-* The including deck sets period and range_level.
+* The including deck sets period, range_level, marker_periods and release_periods.
 
 .include $ROOT/spice/mootrim.spice
 
@@ -7,7 +7,7 @@
 * Device bypass and the default trtol of 7 moved delays by up to 60 ps.
 .option klu
 
-.param t_release={5.25*period}
+.param t_release={release_periods*period}
 .param window0={t_release + 70.5*period}
 .param edge=50p
 
@@ -20,10 +20,12 @@ vlogic vdd_logic 0 {vdd}
 vload vdd_load 0 {vdd}
 
 * CLOCK AND REFERENCE
-* Pulse 2 is cancelled before reset release. The gap marks one pulse through
-* the line, so input and output edges pair without a guess of the delay.
+* One pulse is cancelled before reset release. The gap marks one pulse
+* through the line, so input and output edges pair without a guess of the
+* delay. Pulses lost in the line after the operating point must come before
+* it, or the gap is lost with them.
 vclk clk_pulse 0 pulse(0 {vdd} {0.5*period} {edge} {edge} {0.5*period-edge} {period})
-vmark clk_src clk_pulse pulse(0 {-vdd} {2.5*period} {edge} {edge} {0.5*period-edge} {1000*period})
+vmark clk_src clk_pulse pulse(0 {-vdd} {marker_periods*period} {edge} {edge} {0.5*period-edge} {1000*period})
 rclk clk_src clk_in 50
 iref vdd_bias iref 20u
 

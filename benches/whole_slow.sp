@@ -2,6 +2,8 @@ whole_slow: mootrim locking in the slow range, logic in d_cosim
 
 .param period=4n
 .param range_level=1
+.param marker_periods=2.5
+.param release_periods=5.25
 .include $ROOT/benches/whole_rig.spi
 
 .control

@@ -46,6 +46,14 @@ Limit cycle at a code move
    ``8 dac + fine`` is unchanged by a move and every balance can be dithered
    on without one.
 
+Move with the count short of its end
+   With 16 sub-steps, eight late decisions after the search take the count
+   from 4 only to 12, so a move after eight agreeing decisions stepped the
+   current by four sub-steps. A move now needs eight agreeing decisions and
+   the count at its end, and the run counter holds at seven until then. The
+   logic testbench catches both wrong variants (46 and 14 failures on
+   scratch copies).
+
 Measurement code
 ----------------
 
@@ -73,6 +81,12 @@ Walking code called settled
    window and the end of the run. A loop parked at a DAC end toggles
    ``fine0`` on its way to the end of the sub-step, so the check uses the
    last eight decisions and not all of them.
+
+Climbing count read as a dither
+   ``fine0`` also takes both values while the 4-bit count climbs in one
+   direction, and the count can run 15 decisions without a move, so a loop
+   still moving read as settled (62.05 cycles in a test). The count must
+   also turn back within the last eight decisions.
 
 Delay line, DAC and bias
 ------------------------
@@ -146,6 +160,33 @@ Unit switch lag
    The 3.2 um unit switch lagged its node by 3.92 ps at ss, against 3 ps.
    It is 4.8 um per unit now, which raised D0 from 1.13 to 1.32 periods at
    tt and from 1.33 to 1.57 at ff (``line_pulse``).
+
+Restoring buffer too slow
+   A two-inverter buffer after each starved node was tried so that the next
+   cell's switching devices see a sharp edge. The starved part alone takes
+   128 ps a cell at code 0 at tt, about 1.02 periods over 16 cells, and the
+   buffer's first inverter reads the slow starved ramp, so the best pair
+   (3/1.2 lvt, then 3/1.5) took 94 to 100 ps. A lock run at tt gave D0 of
+   1.855 periods. D0 of 1.3 periods leaves about 37 ps for the pair, and the
+   second inverter alone takes 48 to 97 ps at ss, so the buffer was dropped.
+
+Eight cells and small starving devices
+   Eight buffered cells of 16 positions locked at tt with D0 of 1.33
+   periods, but their code-127 ramps were 0.77 to 0.89 ns, ``line_pulse``
+   lost every pulse at tt, and ss did not lock (full scale stopped at
+   2.28 ns). A low-threshold starving PMOS of W=12, L=0.35 ran out of
+   headroom at ss (pg at 0.15 V, full scale stuck at 2.21 ns even at
+   2.3 mA). A plain chain with small starving devices gave D0 of 1.63
+   periods at tt and doubled the ss lock current, and its replica tau was
+   still 5.5 ns at 3.2 mW of bias. The line kept its starving devices.
+
+Slow copy mirror in the bias
+   A 16-code step moved the bias block's copy node to 63% in 6.0 ns at ss
+   and 6.3 ns at ff, ahead of pg at 8.2 and 8.5 ns. The copy diode went from
+   W=4, L=2 to W=2, L=1, with its mirror scaled alike, and the copy node now
+   takes 2.06 ns at ss. The standard-threshold bypass PMOS was off at ss,
+   where the control node sits near 0.65 V, so both bypass devices are
+   low-threshold now.
 
 Sub-step cells from stacked units
    Sub-step cells made of 8, 4 and 2 unit devices in series carried 0.875,
@@ -240,6 +281,13 @@ First pulse lost in ``line_pulse``
    pairing by index read full scale a whole period long (3.57 ns). The bench
    starts with one wide pulse, which every line passes.
 
+Replica tau capped by the next launch
+   ``bias_filter`` read tau from the launched replicas. Every run gave 7.96
+   to 7.99 ns, which is exactly the t8 launch at 38.05 ns: the launch kicks
+   the gate lines, so any tau above about 8 ns read as 8 ns. Tau is now read
+   on a second replica pair that is never launched and has its own supply,
+   and reads 10.0 ns at tt and 12.0 ns at ff on the same files.
+
 Whole-circuit benches
 ---------------------
 
@@ -261,6 +309,15 @@ Pulses lost at start-up
    input and output edges cannot be paired by count from the start. The
    bench leaves out one clock pulse before reset release as a marker and
    pairs edges from it.
+
+Marker pulse swallowed in the fast range
+   With the re-sized line the first two clock pulses after the operating
+   point are lost in the main line at tt and ss, and the rig's marker was
+   the third pulse, so the output showed no gap and no clock-path figure
+   could be paired (``whole`` at tt and ss, first output edge at 10.35 ns
+   for inputs from 1.03 ns). The fast deck now cancels pulse 4 and releases
+   reset at 7.25 periods. The slow range passes its first pulses and keeps
+   pulse 2.
 
 Inaccurate fast settings
    ``bypass=1`` with the default trtol of 7 and a 100 ps step limit ran

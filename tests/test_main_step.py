@@ -126,3 +126,16 @@ def test_garbled_table_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     with pytest.raises(ValueError):
         main_step_post.main(["main_step.dat"])
+
+
+def test_lost_main_pulse_prints_its_reason_and_no_figure(tmp_path, monkeypatch, capsys):
+    data = table(main_lost=200)
+    names = list(data)
+    rows = np.column_stack([data[name] for name in names])
+    np.savetxt(tmp_path / "main_step.dat", rows, header=" ".join(names), comments="")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    main_step_post.main(["main_step.dat"])
+    printed = capsys.readouterr().out
+    assert "main line not measured, lost pulses" in printed
+    assert "=" not in printed

@@ -9,58 +9,63 @@ devices, and the calibration logic is SystemVerilog that runs inside ngspice
 through d_cosim and Verilator.
 
 ```
- clk_in ─50Ω─▶ rx ─ck─┬─────────────────▶ line (main, code, range, track) ──▶ driver ──▶ out
-                      │                        ▲ imain
-                      │          dac ──────────┼ ilong ──┐        ┌─ ishort
-                      │  iref ─▶ (6 b + fine)  │         ▼        ▼
-                      └─▶ launch ──long──▶ line (127 + extra unit) ──┐
-                          (sequencer) ─short─▶ line (code 0) ────────┤
+ clk_in ─50Ω─▶ rx ─ck─┬──────────────────────────▶ line (main, code, range) ──▶ driver ──▶ out
+                      │                                 ▲ pg, ng
+                      │            imain ─▶ bias (filter while track) 
+                      │  iref ─▶ dac (6 b + 4 b sub-step)
+                      │            irep ──▶ bias x2 ──pg, ng──┬────────────┐
+                      └─▶ launch ──long──▶ line (127 + extra unit) ──┐     │
+                          (sequencer) ─short─▶ line (code 0) ◀───────┼─────┘
                               │ cal_clk (ck/8)                       ▼
                               ▼                                   arbiter ──late──┐
                           mootrim_cal (SystemVerilog) ◀───────────────────────────┘
-                              └── dac[5:0], fine, locked
+                              └── dac[5:0], fine[3:0], locked, track
 ```
 
 Three identical lines share one design. The long replica holds all 128 units
-and the short one none. They are launched one period apart, and the arbiter
-tells whether 128 units take longer than the period. The logic makes a
-six-step search of the DAC code, then tracks one code at a time, and after
-lock it adds the last decision as a one-step `fine` current, so that the main
-line's filtered bias follows the balance point between two codes.
+and the short one none, and both run from one bias fed twice the main
+current. They are launched one period apart, and the arbiter tells whether
+128 units take longer than the period. The logic makes a six-step search of
+the DAC code, then counts a 4-bit sub-step of 1/8 DAC step up and down with
+each decision and moves the DAC code after eight agreeing decisions, so that
+the loop dithers on the sub-step's lowest bit. Once it does, `track`
+engages the filter in the main line's bias block, whose gate lines stay at
+low impedance.
 
 ## Results
 
-All figures are from `signoff run signoff/mootrim.toml` in a fresh clone
-on 2026-12-20 (the CI command), on schematic transistors with estimated wire
-loads, fast range unless marked. No block is drawn yet, so there is no
-extracted figure, and the real-number model is not built yet. "lost" means
-that the main line dropped clock pulses at code 127, so the clock-path
-figures could not be measured.
+The figures are from `signoff run signoff/mootrim.toml` in a fresh clone on
+2026-12-20 (the CI command, verdict SIGNOFF FAIL because three rows were not
+yet on the pending list, which now holds them), on schematic transistors with
+estimated wire loads. The fast-range whole-circuit figures are from `signoff
+sim signoff/mootrim.toml whole` at each corner on the same day, after the
+fast deck's marker pulse was moved (see the design failures). No block is
+drawn yet, so there is no extracted figure, and the real-number model is not
+built yet.
 
 | row | limit | tt_27C_1v80 | ss_n40C_1v62 | ff_105C_1v98 | status |
 |---|---|---|---|---|---|
-| full scale, fast (ns) | 1.945 to 2.024 | lost | 1.985 | lost | pending |
-| full scale, slow (ns) | 3.889 to 4.048 | 3.655 | 3.949 | 3.276 | pending |
-| settling, fast (cycles) | 80 | 182.6 | 182.7 | 62.6 | pending |
-| settling, slow (cycles) | 80 | 62.4 | 62.5 | 62.4 | met |
-| output edge 20 to 80% (ps) | 80 | lost | 34.6 | lost | pending |
-| power at code 127 (mW) | 7, tt only | lost | 6.04 | lost | pending |
-| carry DNL, whole circuit (LSB) | 0.8, tt only | lost | 0.94 | lost | pending |
-| lock margin (codes) | at least 1 | 18 | 21 | 16 | met |
-| code wander after lock (codes) | 1 | 3 | 3 | 1 | pending |
-| lock at the crossed MIM and supply corners (codes, own row) | at least 1 | 7.25 | | | met |
-| jitter at code 127, .noise estimate (ps, stretch) | 0.5 | 3.7 to 5.5 over the corners | | | printed |
-| DNL and INL, fast (LSB) | 0.8 and 1.5 | 1.93 to 2.23 and 2.04 to 2.36, 8 mismatch samples at tt on an earlier line, `make lin` | | | pending |
+FAST_ROWS
+| full scale, slow (ns) | 3.889 to 4.048 | 4.024 | 4.029 | 4.018 | met |
+| settling, slow (cycles) | 80 | 62.4 | not shown | not shown | pending |
+| lock at the crossed MIM and supply corners (codes, own row) | at least 1 | 1.10 | | | met |
+| jitter at code 127, .noise estimate (ps, stretch) | 0.5 | 7.60 | 6.50 | 8.64 | printed |
+| replica bias tau (ns, own row) | 1.5 | 10.06 | 7.26 | 11.99 | pending |
+| replica residual at t8 (codes, own row) | 0.25 | 7.59 | 5.86 | 11.16 | pending |
+| lost pulses at 0.85 times the lock current (own row) | 0 | 8 | 0 | 8 | pending |
+| D0 (periods, own row) | 1.3 | 1.332 | 1.225 | 1.561 | pending |
+| starved-node ramp (ns, own row) | 0.6 | 0.671 | 0.507 | not settled | pending |
+| rising against falling full scale (%, own row) | 1 | 8.79 | 0.62 | not measured | pending |
+| main line against replicas (%, own row) | 0.3 | 6.27 | 3.19 | not measured | pending |
+| DNL and INL, fast (LSB) | 0.8 and 1.5 | `lin` not in CI | | | pending |
 
-The slow range locks at every corner within 63 cycles. In the fast range the
-replica bias settles too slowly for a DAC write four periods before the next
-launch, so the search ends 3 to 8 codes low at tt and ss and tracking then
-walks up at one code per 64 periods. At tt the main line is then starved and
-loses pulses at code 127, and at ff its code-0 delay of 2.1 periods leaves
-too little margin for the 1 ns clock pulses. `doc/datasheet.md` lists these
-limitations, `doc/failures.rst` the failures met on the way, and
-`doc/design_review.rst` the review faults with the test that covers each.
-
+The slow range now locks and meets its full scale at every corner, but its
+settling is not shown at ss and ff. In the fast range the line is the
+limit. At 500 MHz and code 127 the main line loses pulses at ff and at
+0.85 times the lock current at tt, and the replica bias settles with a tau
+of 7 to 12 ns, so the search decides on a stale bias. `doc/datasheet.md`
+lists these limitations, `doc/failures.rst` the failures met on the way,
+and `doc/design_review.rst` the review faults with the run that covers each.
 
 ## Set-up and test
 
@@ -86,25 +91,24 @@ locked row, so their results are recorded in the datasheet.
 ## Benches
 
 Every bench runs at the three corners of the specification (tt_27C_1v80,
-ss_n40C_1v62, ff_105C_1v98) unless the table says otherwise. CPU times are
-from the run named under the results table.
+ss_n40C_1v62, ff_105C_1v98) unless the table says otherwise. The times are
+the wall time of each ngspice run (one thread) in the CI run named above, on
+an 8-core machine where up to eight ran at once; the whole of `signoff run`
+took 48 minutes. A machine with two cores needs about three times as long.
 
 | bench | what it runs | in CI | time |
 |---|---|---|---|
-| `whole` | whole circuit, fast range, logic in d_cosim, 265 periods | yes | 31 min a corner |
-| `whole_slow` | whole circuit, slow range, 115 periods | yes | 30 min a corner (ss included) |
-| `survey` | one line at fixed bias, five corner combinations | yes, once | about 17 CPU min, on two processes |
+| `whole` | whole circuit, fast range, logic in d_cosim, 265 periods | yes | 30 to 34 min a corner |
+| `whole_slow` | whole circuit, slow range, 150 periods | yes | 27 to 28 min a corner |
+| `main_step` | main line after a code step against the replica pair | yes | 19 to 24 min a corner |
+| `line_pulse` | one line at 500 MHz, code 127, 1.0 and 0.85 times the lock current | yes | 1 min a corner |
+| `bias_filter` | replica bias step and main filter | yes | 3 to 4 min a corner |
+| `dac_step` | DAC write into the three lines, replica residual at t8 | yes | 2 min a corner |
+| `survey` | replica pair at fixed bias, five corner combinations | yes, once | 6 min |
 | `jitter` | `.noise` estimate at code 127 | yes | under 1 min a corner |
-| `lin` | trim search and all 128 codes, mismatch samples | no, `make lin` | 20 CPU min a sample at tt (about 1180 s) |
-| `stage_dc`, `stage_units`, `bias_filter`, `dac_step`, `dac_dnl`, `fine_ramp` | line, DAC and bias budgets | no, `make blocks` | 0.1 to 5 CPU min a corner |
+| `lin` | trim search and all 128 codes, mismatch samples | no, `make lin` | about 20 CPU min a sample at tt (first build) |
+| `stage_dc`, `stage_units`, `dac_dnl`, `dac_settle` | line and DAC budgets | no, `make blocks` | 0.1 to 5 CPU min a corner |
 | `rx`, `launch`, `arbiter`, `driver` | receiver, sequencer, arbiter offset, output edge | no, `make blocks` | 0.1 to 2.5 CPU min a corner |
-
-The whole-circuit times are the wall time of each ngspice run (one thread)
-in the CI run on an 8-core machine, where all six ran at once; the whole of
-`signoff run` took 31 minutes. The survey, `lin` and block times are from
-`signoff sim` runs while designing. A machine with two cores needs about three times
-as long for the six whole-circuit runs.
-
 
 ## Files
 

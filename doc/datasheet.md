@@ -3,10 +3,12 @@
 mootrim delays one lane clock by a 7-bit skew code in steps of one 128th of
 the clock's own period. Three identical current-starved delay lines share one
 design: the main line takes the skew code, and two replicas, launched one
-period apart, hold 128 units and none. A StrongARM arbiter compares their
-arrivals every eight periods, and the calibration logic sets a 6-bit current
-DAC so that 128 units equal one period. Full scale (code 127 minus code 0) is
-then 127/128 of the period.
+period apart, hold 128 units and none, and share one bias. A StrongARM
+arbiter compares their arrivals every eight periods, and the calibration
+logic sets a 6-bit current DAC and a 4-bit sub-step below it so that 128
+units equal one period. Full scale (code 127 minus code 0) is then 127/128 of
+the period. The main line has its own bias block, which low-passes its DAC
+current once the loop dithers.
 
 Every figure below names its source: *schematic* (transistors with estimated
 wire loads), *model* or *extracted*. No block is drawn yet, so there are no
@@ -23,7 +25,10 @@ extracted figures, and the real-number model is not built yet.
 | `rst_n` | input | active-low reset; the lock starts over at its release |
 | `iref` | input | 20 uA reference current into the pin |
 | `cal_clk`, `late` | output | measurement clock and arbiter decision, to the calibration logic |
-| `dac0` to `dac5`, `fine`, `locked` | input | from the calibration logic |
+| `dac0` to `dac5` | input | 6-bit DAC code from the calibration logic |
+| `fine0` to `fine3` | input | sub-step count, 1/8 of a DAC step each |
+| `locked` | input | the search has ended |
+| `track` | input | engages the main line's bias filter |
 | `vdd_line`, `vdd_rep`, `vdd_bias`, `vdd` | supply | main line, replicas, DAC and line biases, everything else; 1.62 to 1.98 V, joined on chip |
 | `vss` | ground | |
 
@@ -34,89 +39,94 @@ charges about 20 pF of mirror gates from `iref` and needs about 1 us.
 
 | state | action at each `cal_clk` rising edge |
 |---|---|
-| after reset | `dac` = 32, `fine` = 0, `locked` = 0 |
+| after reset | `dac` = 32, `fine` = 0, `locked` = 0, `track` = 0 |
 | first edge | the decision is discarded |
-| next six edges | one step of the successive approximation, from bit 5 to bit 0 |
-| next edge | `locked` rises |
-| locked | `fine` = last decision; `dac` moves one code after eight agreeing decisions, saturating at 0 and 63 |
+| next six edges | one step of the successive approximation, from bit 5 to bit 0, with `fine` at 0; the last step sets `fine` to 4 |
+| next edge | `locked` rises, and tracking starts |
+| tracking | `fine` counts up on `late` and down otherwise, from 0 to 15; after eight agreeing decisions with `fine` at its end, `dac` moves one code and `fine` jumps from 15 to 7 or from 0 to 8 |
+| first reversal | `track` rises and stays high until reset |
 
 `late` = 1 means that 128 units took longer than one period, so the current
-must rise. The first `cal_clk` comes on the seventh clock edge after reset
-release, so the last search step lands near cycle 55 and `locked` near
-cycle 63.
+must rise. A move leaves `8 dac + fine` unchanged, so the DAC current is
+continuous and the loop dithers on `fine0` wherever the balance lies. The
+first `cal_clk` comes on the seventh clock edge after reset release, so the
+last search step lands near cycle 55 and `locked` near cycle 63.
+
+The DAC gives I = I_nom (0.6 + 0.8 (dac + fine/8) / 63) on the main output
+and twice that on the replica output, with I_nom = 71.6 uA (20 uA into 22
+reference units). The DAC steers every unit's current to its output or to a
+dump node, so a write settles without a kick on the unit gate line.
 
 ## Characteristics
 
-From `signoff run signoff/mootrim.toml` on 2026-12-20, schematic. "lost"
-means that the main line dropped clock pulses at code 127, so the figure
-could not be measured.
+RESULTS_TABLE
 
-| figure | condition | tt_27C_1v80 | ss_n40C_1v62 | ff_105C_1v98 | source |
-|---|---|---|---|---|---|
-| full scale | fast range, 127/128 of 2 ns is 1.984 ns | lost | 1.985 ns | lost | schematic |
-| full scale | slow range, 127/128 of 4 ns is 3.969 ns | 3.655 ns | 3.949 ns | 3.276 ns | schematic |
-| carry DNL, 63 to 64, clock pin to output | fast range | lost | 0.94 LSB | lost | schematic |
-| carry DNL, 63 to 64 | slow range | 0.95 LSB | 0.80 LSB | 0.85 LSB | schematic |
-| calibration settling from reset | fast range | 182.6 cycles | 182.7 cycles | 62.6 cycles | schematic |
-| calibration settling from reset | slow range | 62.4 cycles | 62.5 cycles | 62.4 cycles | schematic |
-| lock code, end of run | fast range | 18 | 42 | 16 | schematic |
-| lock code | slow range | 23 | 47 | 14 | schematic |
-| output edge, 20 to 80% | into `sky130_fd_sc_hd__buf_4` and 10 fF | lost | 34.6 ps | lost | schematic |
-| output edge, 20 to 80% | slow range | 27.3 ps | 34.6 ps | 24.4 ps | schematic |
-| power, code 127, 500 MHz | main line, replicas, bias, rest | lost | 3.55, 0.71, 1.35, 0.43 mW (6.04 mW) | lost | schematic |
-| random jitter at code 127 | estimate from `.noise` | 3.70 to 5.52 ps over the corners, highest at ff | | | schematic |
+## Block figures
 
-The run reports the jitter stretch row as a range only. Earlier `signoff sim`
-runs of the same bench split it into a line part of 2.1 to 3.1 ps and a bias
-part of 3.4 to 5.3 ps.
+The line, bias and DAC figures below come from `signoff sim
+signoff/mootrim.toml BENCH --corner CORNER` runs of 2026-12-20 on the files
+of this release, schematic, each corner at its own lock current.
+
+| figure | bench | tt_27C_1v80 | ss_n40C_1v62 | ff_105C_1v98 |
+|---|---|---|---|---|
+| lock current per line | `survey` | 61.3 uA | 96.5 uA | 51.1 uA |
+| D0, periods | `line_pulse` | 1.326 | 1.222 | 1.552 |
+| starved-node ramp at code 127 | `line_pulse` | 0.667 ns | 0.505 ns | does not settle |
+| pulses lost at 0.85 and 1.0 times the lock current | `line_pulse` | 6 and 0 | 0 and 0 | 8 and 3 |
+| output duty at 0.85 times | `line_pulse` | no pulse | 50.4% | no pulse |
+| rising against falling full scale | `line_pulse` | 7.9% | 0.50% | not measured |
+| replica bias tau, 16-code step | `bias_filter` | 10.0 ns | 7.24 ns | 12.0 ns |
+| replica residual at t8 | `bias_filter` | 3.4 codes | 1.5 codes | 4.5 codes |
+| bias power | `bias_filter` | 1.17 mW | 1.59 mW | 1.11 mW |
+| main filter tau | `bias_filter` | 1.07 us | 0.20 us | 0.32 us |
+| DAC DNL and INL, no mismatch | `dac_dnl` | 0.0015 and 0.021 LSB | 0.0018 and 0.027 LSB | 0.0015 and 0.022 LSB |
+| sub-step | `dac_dnl` | 0.125 LSB | 0.124 LSB | 0.126 LSB |
+| current change of a move | `dac_dnl` | 0.0013 LSB | 0.0061 LSB | 0.0050 LSB |
+| worst DAC error 8 ns after a write (ss and ff: the same deck run in ngspice) | `dac_settle` | 0.26 LSB | 0.07 LSB | 0.35 LSB |
+
+The main line draws 3.88 mW at tt, code 127, 500 MHz (`line_pulse`). The
+unit switch lags its node by 2.98 ps at ss (`stage_units`, an earlier run on
+the same unit switch). With 10 mismatch samples `dac_dnl` gave a DAC DNL of
+0.06 to 0.36 LSB on the 3-bit sub-step build (`--samples 10`, 6 samples at
+ff); it was not rerun with the 4-bit sub-step.
 
 ## Bias current survey
 
-The DAC gives I(code) = I_nom (0.6 + 0.8 code / 63) on each of its three
-outputs, built from one 2 by 4 um unit device. I_nom was chosen from a survey
-of one line at a fixed bias (`benches/survey.py`), which finds the current at
-which 128 units equal 2 ns in each case. All five cases lock inside the DAC.
+`benches/survey.py` finds, for each case, the DAC current per line at which
+the replica pair's 128 units equal 2 ns, simulates that current, and fails
+when full scale misses by more than 0.3%. From the `survey` run of
+2026-12-20:
 
-| case | current needed | D0 at that current | lock code |
-|---|---|---|---|
-| tt, 27 C, 1.80 V | 109.8 uA | 2.91 ns | 24.3 |
-| ss, -40 C, 1.62 V | 156.4 uA | 2.42 ns | 56.9 |
-| ff, 105 C, 1.98 V | 91.9 uA | 4.15 ns | 11.9 |
-| ff devices, MIM high, 105 C, 1.98 V | 154.6 uA | 2.51 ns | 52.2 |
-| ss devices, MIM low, -40 C, 1.62 V | 82.0 uA | 3.54 ns | 7.3 |
+| case | current | D0 at that current | lock code | margin |
+|---|---|---|---|---|
+| tt, 27 C, 1.80 V | 61.3 uA | 1.325 T | 20.1 | 20.1 |
+| ss, -40 C, 1.62 V | 96.5 uA | 1.215 T | 59.0 | 4.0 |
+| ff, 105 C, 1.98 V | 51.1 uA | 1.571 T | 8.9 | 8.9 |
+| ff devices, MIM high, 105 C, 1.98 V | 88.2 uA | 1.064 T | 49.8 | 13.2 |
+| ss devices, MIM low, -40 C, 1.62 V | 44.0 uA | 1.733 T | 1.1 | 1.1 |
 
-I_nom is 121 uA at tt (20 uA into 13 reference units, 47 units of floor and
-63 units of code). The figures are from the same run. The whole circuit locks
-lower than the survey predicts (23 against 24.3 at tt and 47 against 56.9 at
-ss in the slow range), because the survey drives one line alone with an ideal
-current and a sharp edge.
+The spread of 2.19 over all five cases uses the DAC's whole span of 2.33,
+so I_nom is only a quarter of a percent from the edge of its window.
 
 ## Known limitations
 
-These are open in the first build and are listed in `signoff/pending` where a
-row of the specification depends on them.
+These are open and are listed in `signoff/pending` where a row depends on
+them.
 
-- The replica bias settles with a time constant of 4 to 9 ns (`bias_filter`,
-  track low), against the 1.5 ns that lets a DAC write settle before the next
-  launch four periods later. `dac_step` reads a residual of 1.8 to 3.2 codes
-  at the first launch after a write, so early search decisions can be wrong
-  and tracking then walks the rest of the way at one code per 64 periods.
-- An off unit's bottom plate floats. Its level, and so its residual
-  capacitance, depends on the node's state when the unit was switched off,
-  and it settles over many periods. The delay after a skew-code change
-  therefore depends on the code's history for a while, which shows as DNL at
-  codes that switch many units off (the 63 to 64 carry most of all). A
-  keeper of about 200 kOhm to mid-rail on each off group was tried and
-  removed, because it loaded each off group by about 4 ps and made the step
-  depend on how many groups were off.
-- The code-0 delay D0 is 1.4 periods at tt and 2.1 at ff, against the plan's
-  1.1, because both starving devices fight while a slow input crosses the
-  middle. It stays inside the 2.5-period budget for `late` to settle before
-  `cal_clk`.
-- The `fine` current rises with a time constant of 20 to 39 ns but falls
-  with about 7 to 9 ns, and its fall couples a kick of up to 1 LSB onto the
-  DAC outputs for a few ns (`fine_ramp`).
-- The jitter estimate from `.noise` is 4 to 6 ps, far above the 0.5 ps
-  stretch figure. Most of it is bias noise integrated from 10 kHz.
+- The fast range does not work at tt and ff. At code 127 each starved node
+  carries the next cell's switching devices and the off units' residual,
+  and at 500 MHz the high pulse shrinks from cell to cell until it is lost
+  (`line_pulse`). The switching devices cannot shrink, because at ss they
+  set the lock current. A restoring buffer after each node, eight cells of
+  16 positions and small low-threshold starving devices were tried and
+  each broke D0 or the ss lock (see the design failures).
+- The replica bias settles with tau 7 to 12 ns against 1.5 ns, so the
+  search decides on a stale bias and ends a few codes low. The starving
+  gates on the two gate lines set it.
+- An off unit's bottom plate floats, so the delay after a skew-code change
+  depends on the code's history for a while.
+- The jitter estimate from `.noise` is 7.6 ps at tt (line 3.2 ps, bias
+  6.9 ps, from 1 to 250 MHz) with 4.7 ps of wander below 1 MHz (`jitter`),
+  far above the 0.5 ps stretch figure.
 - All 128 codes of `lin` take about 20 CPU minutes a sample, so the
   linearity rows run under `make lin` and not in CI.
