@@ -35,8 +35,9 @@ low impedance.
 ## Results
 
 The figures are from `signoff run signoff/mootrim.toml` in a fresh clone on
-2026-12-20 (the CI command, verdict SIGNOFF FAIL because three rows were not
-yet on the pending list, which now holds them), on schematic transistors with
+2026-12-20 (the CI command; its verdict was SIGNOFF FAIL, because
+`settle_slow`, `main_replica` and `bias_power` were not on the pending list
+yet), on schematic transistors with
 estimated wire loads. The fast-range whole-circuit figures are from `signoff
 sim signoff/mootrim.toml whole` at each corner on the same day, after the
 fast deck's marker pulse was moved (see the design failures). No block is
@@ -45,7 +46,15 @@ built yet.
 
 | row | limit | tt_27C_1v80 | ss_n40C_1v62 | ff_105C_1v98 | status |
 |---|---|---|---|---|---|
-FAST_ROWS
+| full scale, fast (ns) | 1.945 to 2.024 | 1.914 | 1.940 | no pulses | pending |
+| settling, fast (cycles) | 80 | not shown | not shown | not shown | pending |
+| output edge 20 to 80% (ps) | 80 | 27.1 | 35.0 | no pulses | pending |
+| power at code 127 (mW) | 7, tt only | 6.66 | | | met |
+| carry DNL, whole circuit (LSB) | 0.8, tt only | 5.20 | | | pending |
+| lock margin (codes) | at least 1 | 17 | 5 | 7 | met |
+| code wander after lock (codes) | 1 | 2 | 1 | 0 | pending |
+| bias and DAC power (mW, own row) | 1.5, tt only | 1.47 | | | met |
+| replicas' long minus short at the final code (% of T) | printed | 101.8 | 100.0 | 100.1 | printed |
 | full scale, slow (ns) | 3.889 to 4.048 | 4.024 | 4.029 | 4.018 | met |
 | settling, slow (cycles) | 80 | 62.4 | not shown | not shown | pending |
 | lock at the crossed MIM and supply corners (codes, own row) | at least 1 | 1.10 | | | met |
@@ -61,9 +70,12 @@ FAST_ROWS
 
 The slow range now locks and meets its full scale at every corner, but its
 settling is not shown at ss and ff. In the fast range the line is the
-limit. At 500 MHz and code 127 the main line loses pulses at ff and at
-0.85 times the lock current at tt, and the replica bias settles with a tau
-of 7 to 12 ns, so the search decides on a stale bias. `doc/datasheet.md`
+limit. At 500 MHz and code 127 the main line passes no pulse at ff and
+loses pulses at 0.85 times the lock current at tt, it runs 3 to 6% short of
+the replicas where it works, and the replica bias settles with a tau of 7
+to 12 ns, so the search decides on a stale bias. The power at tt is
+6.66 mW: 3.84 mW main line, 0.82 mW replicas, 1.47 mW bias and DAC,
+0.52 mW the rest. `doc/datasheet.md`
 lists these limitations, `doc/failures.rst` the failures met on the way,
 and `doc/design_review.rst` the review faults with the run that covers each.
 

@@ -59,7 +59,13 @@ dump node, so a write settles without a kick on the unit gate line.
 
 ## Characteristics
 
-RESULTS_TABLE
+The rows of the specification, with their figures and runs, are in the
+results table of the README. The slow range meets its full scale at every
+corner: 4.024, 4.029 and 4.018 ns at tt, ss and ff (`whole_slow` in the CI
+run of 2026-12-20), with settling shown at tt only (62.4 cycles). Its carry
+DNL from clock pin to output is 1.29, 0.78 and 3.18 LSB, and its output edge
+27.1, 34.7 and 24.4 ps. In the slow range the loop locks at codes 24, 63 and
+9, so ss sits at the top of the DAC there.
 
 ## Block figures
 
@@ -123,6 +129,13 @@ them.
 - The replica bias settles with tau 7 to 12 ns against 1.5 ns, so the
   search decides on a stale bias and ends a few codes low. The starving
   gates on the two gate lines set it.
+- In the slow range at ss the loop ends at code 63 with the replicas' long
+  minus short at 102.6% of the period (`whole_slow`), so the lock there
+  needs more than the DAC's top. Full scale still came out at 4.029 ns.
+- At ff in the slow range the main line's code-127 delay moved by 7.1%
+  between its first window and the end of the run, after `track` rose at
+  cycle 134. The filter's hand-over is the suspect and has not been shown by
+  a run yet.
 - An off unit's bottom plate floats, so the delay after a skew-code change
   depends on the code's history for a while.
 - The jitter estimate from `.noise` is 7.6 ps at tt (line 3.2 ps, bias
