@@ -189,8 +189,9 @@ column gives the present state with the run that shows it. The runs are
      - high
      - Switching PMOS halved, switching devices and unit switch re-sized,
        and a restoring buffer, eight cells and small starving devices tried.
-       Still open: ``line_pulse`` loses 6 pulses at tt and 8 at ff at 0.85
-       times the lock current, and none at ss.
+       Still open: ``line_pulse`` loses 8 pulses at tt and 8 at ff at 0.85
+       times the lock current, and none at ss, and at 500 MHz the main line
+       runs 6.3% (tt) and 3.2% (ss) short of the replicas (``main_step``).
      - ``line_pulse`` at three corners (rows ``pulse_lost``,
        ``pulse_duty``, ``line_d0``, ``line_ramp``, ``line_split``);
        ``whole`` at tt and ff

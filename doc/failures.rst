@@ -134,6 +134,14 @@ First edge after a code change
    a change from code 127 to code 1). The benches measure only edges after
    the first one of each window.
 
+Main line short of the replicas at 500 MHz
+   At the same DAC current the main line's full scale came out 6.3% (tt)
+   and 3.2% (ss) short of the replica pair's (``main_step``). Its rising
+   full scale, 1.855 ns at tt, matches that of ``line_pulse``, where each
+   edge starts from a node that has not settled after the last one, while
+   the replicas run one launch in eight from settled nodes. Open, with the
+   pulse loss of the same cause.
+
 Starving PMOS without headroom at ss
    A standard-threshold starving PMOS sized for a 0.37 V saturation voltage
    put the PMOS gate line at 0.11 to 0.2 V at ss, so the NMOS device that

@@ -69,32 +69,33 @@ DNL from clock pin to output is 1.29, 0.78 and 3.18 LSB, and its output edge
 
 ## Block figures
 
-The line, bias and DAC figures below come from `signoff sim
-signoff/mootrim.toml BENCH --corner CORNER` runs of 2026-12-20 on the files
-of this release, schematic, each corner at its own lock current.
+The line and bias figures below come from the CI run of `signoff run
+signoff/mootrim.toml` on 2026-12-20, and the DAC figures from `signoff sim
+signoff/mootrim.toml BENCH --corner CORNER` runs of the same day, schematic,
+each corner at its own lock current.
 
 | figure | bench | tt_27C_1v80 | ss_n40C_1v62 | ff_105C_1v98 |
 |---|---|---|---|---|
 | lock current per line | `survey` | 61.3 uA | 96.5 uA | 51.1 uA |
-| D0, periods | `line_pulse` | 1.326 | 1.222 | 1.552 |
-| starved-node ramp at code 127 | `line_pulse` | 0.667 ns | 0.505 ns | does not settle |
-| pulses lost at 0.85 and 1.0 times the lock current | `line_pulse` | 6 and 0 | 0 and 0 | 8 and 3 |
-| output duty at 0.85 times | `line_pulse` | no pulse | 50.4% | no pulse |
-| rising against falling full scale | `line_pulse` | 7.9% | 0.50% | not measured |
-| replica bias tau, 16-code step | `bias_filter` | 10.0 ns | 7.24 ns | 12.0 ns |
-| replica residual at t8 | `bias_filter` | 3.4 codes | 1.5 codes | 4.5 codes |
-| bias power | `bias_filter` | 1.17 mW | 1.59 mW | 1.11 mW |
-| main filter tau | `bias_filter` | 1.07 us | 0.20 us | 0.32 us |
+| D0, periods | `line_pulse` | 1.332 | 1.225 | 1.561 |
+| starved-node ramp at code 127 | `line_pulse` | 0.671 ns | 0.507 ns | does not settle |
+| pulses lost at 0.85 times the lock current | `line_pulse` | 8 | 0 | 8 |
+| output duty at 0.85 times | `line_pulse` | no pulse | 50.3% | no pulse |
+| rising and falling full scale | `line_pulse` | 1.855 and 1.699 ns | 1.954 and 1.966 ns | not measured |
+| main line power, code 127 | `line_pulse` | 3.88 mW | 3.16 mW | 5.13 mW |
+| replica bias tau, 16-code step | `bias_filter` | 10.06 ns | 7.26 ns | 11.99 ns |
+| replica residual at t8 | `bias_filter` | 3.5 codes | 1.8 codes | 4.5 codes |
+| bias power | `bias_filter` | 1.16 mW | 1.58 mW | 1.10 mW |
+| main line against replicas | `main_step` | 6.27% short | 3.19% short | not measured |
 | DAC DNL and INL, no mismatch | `dac_dnl` | 0.0015 and 0.021 LSB | 0.0018 and 0.027 LSB | 0.0015 and 0.022 LSB |
 | sub-step | `dac_dnl` | 0.125 LSB | 0.124 LSB | 0.126 LSB |
 | current change of a move | `dac_dnl` | 0.0013 LSB | 0.0061 LSB | 0.0050 LSB |
-| worst DAC error 8 ns after a write (ss and ff: the same deck run in ngspice) | `dac_settle` | 0.26 LSB | 0.07 LSB | 0.35 LSB |
+| worst DAC error 8 ns after a write | `dac_settle` | 0.26 LSB | 0.07 LSB | 0.35 LSB |
 
-The main line draws 3.88 mW at tt, code 127, 500 MHz (`line_pulse`). The
-unit switch lags its node by 2.98 ps at ss (`stage_units`, an earlier run on
-the same unit switch). With 10 mismatch samples `dac_dnl` gave a DAC DNL of
-0.06 to 0.36 LSB on the 3-bit sub-step build (`--samples 10`, 6 samples at
-ff); it was not rerun with the 4-bit sub-step.
+The unit switch lags its node by 2.98 ps at ss (`stage_units`, `signoff sim`
+on the same unit switch). With 10 mismatch samples `dac_dnl` gave a DAC DNL
+of 0.06 to 0.36 LSB on the 3-bit sub-step build (`--samples 10`, 6 samples
+at ff); it was not rerun with the 4-bit sub-step.
 
 ## Bias current survey
 
