@@ -78,20 +78,13 @@ class Result:
         self.stderr = ""
 
 
-def test_failed_simulation_raises(monkeypatch):
-    monkeypatch.setattr(survey.subprocess, "run", lambda *args, **kwargs: Result(1, "short_rise = 1e-9\nlong_rise = 3e-9\n"))
-    with pytest.raises(RuntimeError):
-        survey.run("deck", ("short_rise", "long_rise"), "test")
-
-
-def test_missing_figure_raises(monkeypatch):
-    monkeypatch.setattr(survey.subprocess, "run", lambda *args, **kwargs: Result(0, "short_rise = 1e-9\n"))
-    with pytest.raises(RuntimeError):
-        survey.run("deck", ("short_rise", "long_rise"), "test")
-
-
-def test_garbled_figure_raises(monkeypatch):
-    monkeypatch.setattr(survey.subprocess, "run", lambda *args, **kwargs: Result(0, "short_rise = 1e-9\nlong_rise = failed\n"))
+@pytest.mark.parametrize("status, output", [
+    (1, "short_rise = 1e-9\nlong_rise = 3e-9\n"),      # failed simulation
+    (0, "short_rise = 1e-9\n"),                         # missing figure
+    (0, "short_rise = 1e-9\nlong_rise = failed\n"),    # garbled figure
+])
+def test_bad_simulation_raises(monkeypatch, status, output):
+    monkeypatch.setattr(survey.subprocess, "run", lambda *args, **kwargs: Result(status, output))
     with pytest.raises(RuntimeError):
         survey.run("deck", ("short_rise", "long_rise"), "test")
 
