@@ -6,7 +6,7 @@ LONG      := benches/long.toml
 CORNER    ?= tt_27C_1v80
 CORNERS   := tt_27C_1v80 ss_n40C_1v62 ff_105C_1v98
 
-.PHONY: all sim test pytest signoff blocks lin sweep clean
+.PHONY: all sim test pytest signoff blocks cross lin sweep clean
 
 all: $(COSIM_LIB)
 
@@ -38,17 +38,31 @@ signoff: all
 # BLOCK BENCHES
 # No locked row reads them, so signoff run leaves them out; they back the
 # budgets of the design review.
-BLOCK_BENCHES := stage_dc stage_units bias_filter dac_step dac_dnl dac_settle jitter rx launch arbiter driver
+BLOCK_BENCHES := stage_dc stage_units bias_filter handover dac_step dac_dnl dac_settle jitter rx launch arbiter driver
 
 blocks: all
 	for bench in $(BLOCK_BENCHES); do for corner in $(CORNERS); do \
 		signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; done
 
+# CROSSED CORNERS
+# Each block's short bench once at the crossings of supply, temperature,
+# process and MIM corner that the specification's ranges allow.
+CROSS       := benches/cross.toml
+CROSS_CORNERS := ss_n40C_1v98 ff_105C_1v62 ff_105C_1v98_mim_high ss_n40C_1v62_mim_low
+CROSS_BENCHES := line_pulse bias_filter dac_step dac_dnl rx launch arbiter driver jitter
+
+cross: all
+	status=0; for bench in $(CROSS_BENCHES); do for corner in $(CROSS_CORNERS); do \
+		signoff sim $(CROSS) $$bench --corner $$corner --out build/cross/$${corner}_$$bench || status=1; \
+	done; done; exit $$status
+
 # LONG RUNS
-# All 128 codes on transistors take about 25 CPU minutes a sample, so the
-# linearity rows run here, once per corner without mismatch, and not in CI.
+# All 128 codes on transistors take about 17 CPU minutes a sample, so the
+# sweep runs here at tt beside the carry-class bench on the same line, which
+# CI runs with mismatch. Without --samples 0 the dnl_fast row's samples run
+# too.
 lin: all
-	for corner in $(CORNERS); do signoff sim $(LONG) lin --corner $$corner || exit 1; done
+	signoff sim $(LONG) lin_sweep lin --corner tt_27C_1v80 --samples 0 -j 2
 
 sweep: all
 	signoff sim $(CONFIG) survey --corner tt_27C_1v80

@@ -21,8 +21,15 @@ cout out 0 10f
 * PROBE COPIES OF THE STARVING DEVICES
 * Their drains are held at mid-rail, where a starved edge crosses, and the
 * current through each holding source is the device noise.
-xprobe_p probe_p pg vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.3 ad=43.5 as=43.5 pd=300.58 ps=300.58
-xprobe_n probe_n ng 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Each probe gate sees its gate line through a low-pass near 0.2 mHz. The
+* gate-line noise is common to all cells and is counted in the bias part, and
+* on the bare gate line it made up 80% of the probes' noise power at 100 MHz.
+rfilter_p pg gate_p 1g
+cfilter_p gate_p vdd 1u
+rfilter_n ng gate_n 1g
+cfilter_n gate_n 0 1u
+xprobe_p probe_p gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.3 ad=43.5 as=43.5 pd=300.58 ps=300.58
+xprobe_n probe_n gate_n 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58
 vprobe_p probe_p 0 {vdd/2}
 vprobe_n probe_n 0 {vdd/2}
 hnoise_p noise_p 0 vprobe_p 1

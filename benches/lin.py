@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 
+import argparse
 import os
 import re
 import resource
@@ -12,16 +13,21 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from mootrim.edges import crossings  # noqa: E402
-from mootrim.linearity import dnl_inl, worst_abs, worst_code  # noqa: E402
+from mootrim.linearity import (FULL_CODE, SPACED_CODES, carry_codes, carry_linearity, dnl_inl,  # noqa: E402
+                               worst_abs, worst_code, worst_edge)
 
 PERIOD = 2e-9
 TARGET = PERIOD * 127 / 128
 SOURCE_EDGE = 50e-12
 LEAD = 0.3e-9
-TRIM_SPACING = 9e-9
+TRIM_SPACING = 7.5e-9
 TRIM_LOW = 16
 TRIM_HIGH = 48
-TRIM_WALK = 6
+TRIM_STEPS = 2
+TRTOL = 0.3
+TRIM_TRTOL = 1
+SETTLE_UNITS = 31
+SETTLE_EDGES = 3
 SPACING_GAIN = 1.15
 SPACING_MARGIN = 0.4e-9
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
@@ -29,55 +35,69 @@ FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 # EDGE SCHEDULE
 
-def schedule():
+def carry_plan():
+    """Code 127, then the carry codes and the spaced codes in ascending order."""
+    codes = sorted(set(carry_codes()) | set(SPACED_CODES))
+    return [FULL_CODE] + codes
+
+
+def sweep_plan():
+    return [FULL_CODE] + list(range(FULL_CODE + 1))
+
+
+def schedule(codes, settle=0):
     """Code and edge count of every window, in simulation order.
 
     Switching a unit off while its node is high leaves its bottom plate at
     ground, so the next fall of that node drives the plate below ground and
-    the switch clamps it. Every window that turns a unit off, and the first
-    window after the operating point, gets one extra edge that is not measured.
-    Code 127 comes first so that every off unit at code 0 has been switched
-    off by its gate, as in every later window, and not left as the operating
-    point set it.
+    the switch clamps it. Every window that turns a unit off gets one extra
+    edge that is not measured. Code 127 comes first so that every off unit at
+    code 0 has been switched off by its gate, as in every later window, and
+    not left as the operating point set it. That first window serves the trim
+    search only, and code 127 is measured again at the end.
+
+    Where SETTLE_UNITS or more units turn off, the delay still drifts by up
+    to 30 ps over the next few edges, while the gate lines and the off plates
+    settle, so those windows get SETTLE_EDGES more. settle adds unmeasured
+    edges to every window.
     """
-    codes = [127, 0] + list(range(1, 127))
-    windows = []
-    previous = None
-    for code in codes:
-        turns_off = previous is None or (previous & ~code) != 0
-        windows.append((code, 3 if turns_off else 2))
-        previous = code
+    if codes[0] != codes[-1] or len(set(codes)) != len(codes) - 1:
+        raise ValueError("the plan must start and end on one code and hold every other code once")
+    windows = [(codes[0], 3 + settle)]
+    for previous, code in zip(codes[:-1], codes[1:]):
+        turned_off = previous & ~code
+        count = 2 + settle + int(turned_off > 0)
+        if turned_off >= SETTLE_UNITS:
+            count += SETTLE_EDGES
+        windows.append((code, count))
     return windows
 
 
 def edge_times(windows, spacing):
-    """Input edge times and window starts, for one spacing function of the code."""
-    starts, edges = [], []
-    time = 0.0
-    for code, count in windows:
-        starts.append(time)
-        step = spacing(code)
-        edges += [time + LEAD + index * step for index in range(count)]
-        time += LEAD + count * step
-    return np.array(starts), np.array(edges), time
+    """Window starts, input edge times and stop time for one edge spacing.
+
+    The edges form one even train, so the bias sees the same activity at
+    every code, and each code changes LEAD ahead of its window's first edge.
+    """
+    total = sum(count for _, count in windows)
+    edges = LEAD + spacing * np.arange(total)
+    firsts = np.cumsum([0] + [count for _, count in windows[:-1]])
+    return firsts * spacing, edges, LEAD + total * spacing
 
 
-def expression(constant, base, slope):
-    """Time as an expression of the spacing parameters, for the deck."""
-    return f"{{{constant:.6e}+{base}*spacing_base+{slope}*spacing_slope}}"
+def at(edges, offset=0.0):
+    """Time of a whole number of spacings plus a constant, for the deck."""
+    return f"{{{offset:.6e}+{edges}*spacing}}"
 
 
-def symbolic_times(windows):
-    """Edge and window-start times as (lead count, base count, slope sum) triples."""
-    starts, edges = [], []
-    leads = bases = slopes = 0
-    for code, count in windows:
-        starts.append((leads, bases, slopes))
-        edges += [(leads + 1, bases + index, slopes + index * code) for index in range(count)]
-        leads += 1
-        bases += count
-        slopes += count * code
-    return starts, edges
+def measured_edges(windows, window):
+    """Rise and fall numbers (from 1, as meas counts them) of one window's last two edges."""
+    first = sum(count for _, count in windows[:window])
+    count = windows[window][1]
+    numbers = {}
+    for edge in (first + count - 2, first + count - 1):
+        numbers["rise" if edge % 2 == 0 else "fall"] = edge // 2 + 1
+    return numbers
 
 
 def pwl(points):
@@ -96,11 +116,8 @@ def mos(name, drain, gate, source, bulk, model, width, length, reason):
 def deck(env, windows):
     vdd = env["vdd"]
     half = vdd / 2
-    starts, edges = symbolic_times(windows)
-
-    def at(triple, offset=0.0):
-        leads, bases, slopes = triple
-        return expression(leads * LEAD + offset, bases, slopes)
+    firsts = np.cumsum([0] + [count for _, count in windows[:-1]])
+    total = sum(count for _, count in windows)
 
     lines = [
         "mootrim lin",
@@ -108,10 +125,11 @@ def deck(env, windows):
         f".include {env['netlist']}",
         ".include load_cell.spice",
         "* Wire load estimate: 5 fF on the line input and 10 fF on the line output (cw*).",
-        f".param spacing_base={TRIM_SPACING:.6e} spacing_slope=0",
-        "* trtol=0.3 keeps every delay within about 2 ps of a run with a 2 ps maximum step,",
-        "* while the 100 ps maximum step keeps the quiet stretches cheap.",
-        ".option klu trtol=0.3",
+        f".param spacing={TRIM_SPACING:.6e}",
+        f"* trtol={TRTOL} keeps every delay within about 2 ps of a run with a 2 ps maximum step,",
+        "* while the 100 ps maximum step keeps the quiet stretches cheap. The search runs at",
+        f"* trtol={TRIM_TRTOL}, about 4 ps, which is 0.2% of full scale.",
+        f".option klu trtol={TRTOL} noinit",
         "",
         "* SUPPLIES AND REFERENCE",
         f"vdd vdd 0 {vdd}",
@@ -131,19 +149,19 @@ def deck(env, windows):
         "* LINE CODE",
     ]
     for bit in range(7):
-        points = [("0", 0.0 if not windows[0][0] >> bit & 1 else vdd)]
-        for (code, _), (previous, _), start in zip(windows[1:], windows[:-1], starts[1:]):
+        points = [("0", vdd if windows[0][0] >> bit & 1 else 0.0)]
+        for (code, _), (previous, _), first in zip(windows[1:], windows[:-1], firsts[1:]):
             old, new = previous >> bit & 1, code >> bit & 1
             if old != new:
-                points += [(at(start), old * vdd), (at(start, SOURCE_EDGE), new * vdd)]
+                points += [(at(first), old * vdd), (at(first, SOURCE_EDGE), new * vdd)]
         lines.append(f"vcode{bit} code{bit}_source 0 {pwl(points)}")
         lines.append(f"rcode{bit} code{bit}_source code{bit} 100")
 
     # The source is inverted by the chain, so it starts high for a low line input.
     source = [("0", vdd)]
     level = vdd
-    for triple in edges:
-        source += [(at(triple), level), (at(triple, SOURCE_EDGE), vdd - level)]
+    for edge in range(total):
+        source += [(at(edge, LEAD), level), (at(edge, LEAD + SOURCE_EDGE), vdd - level)]
         level = vdd - level
     lines += [
         "",
@@ -183,18 +201,38 @@ def dac_lines(code_variable):
     return lines
 
 
+def clamp(name):
+    return [f"if {name} lt 0", f"  let {name} = 0", "end", f"if {name} gt 63", f"  let {name} = 63", "end"]
+
+
 def control(windows, half):
-    """Trim search on the first two windows, then the full code run."""
-    _, _, trim_stop = edge_times(windows[:2], lambda code: TRIM_SPACING)
-    leads = len(windows)
-    bases = sum(count for _, count in windows)
-    slopes = sum(count * code for code, count in windows)
-    trial = ["let vdd_level = $vdd_level"] + dac_lines("trial") + [
+    """Trim search on the first two windows, then every window at the chosen DAC code.
+
+    Full scale goes nearly as one over the DAC current, which is linear in
+    the code, so the search fits 1/full through two codes, tries the code
+    that the fit gives, and takes up to two more steps along the same slope.
+    Every value that outlives a transient is kept as a string variable,
+    because vectors vanish with the plot of the analysis that made them.
+    """
+    if windows[0][0] != FULL_CODE or windows[1][0] != 0:
+        raise ValueError("the trim search needs code 127 and then code 0 at the start")
+    # The search stops after the third edge at code 0.
+    trial_windows = [windows[0], (0, 3)]
+    _, _, trim_stop = edge_times(trial_windows, TRIM_SPACING)
+    full_edges = measured_edges(trial_windows, 0)
+    zero_edges = measured_edges(trial_windows, 1)
+    total = sum(count for _, count in windows)
+
+    def meas(name, edge, number):
+        return (f"meas tran {name} trig v(line_in) val={half} {edge}={number} "
+                f"targ v(line_out) val={half} {edge}={number}")
+
+    trial = ["let vdd_level = $vdd_level", f"option trtol={TRIM_TRTOL}"] + dac_lines("trial") + [
         f"tran 10p {trim_stop + 0.2e-9:.6e} 0 100p",
-        f"meas tran fall_full trig v(line_in) val={half} fall=1 targ v(line_out) val={half} fall=1",
-        f"meas tran rise_full trig v(line_in) val={half} rise=2 targ v(line_out) val={half} rise=2",
-        f"meas tran fall_zero trig v(line_in) val={half} fall=3 targ v(line_out) val={half} fall=3",
-        f"meas tran rise_zero trig v(line_in) val={half} rise=3 targ v(line_out) val={half} rise=3",
+        meas("rise_full", "rise", full_edges["rise"]),
+        meas("fall_full", "fall", full_edges["fall"]),
+        meas("rise_zero", "rise", zero_edges["rise"]),
+        meas("fall_zero", "fall", zero_edges["fall"]),
         "let full = (fall_full + rise_full - fall_zero - rise_zero) / 2",
         "let zero = (fall_zero + rise_zero) / 2",
         "set full = \"$&full\"",
@@ -207,7 +245,6 @@ def control(windows, half):
     def nested(body, depth):
         return ["  " * depth + line for line in body]
 
-    side = f"$full > {TARGET:.6e}"
     return [
         f"set vdd_level = {2 * half}",
         "",
@@ -219,81 +256,57 @@ def control(windows, half):
     ] + trial + [
         "set full_high = $full",
         "",
-        "* GUESS",
-        f"let slope = (1 / $full_high - 1 / $full_low) / {TRIM_HIGH - TRIM_LOW}",
-        f"let guess = floor({TRIM_LOW} + (1 / {TARGET:.6e} - 1 / $full_low) / slope + 0.5)",
-        "if guess < 0",
-        "  let guess = 0",
+        "* FIT AND TRY",
+        f"let fit = (1 / $full_high - 1 / $full_low) / {TRIM_HIGH - TRIM_LOW}",
+        "if fit le 0",
+        "  echo trim_error = 1",
+        "  quit 1",
         "end",
-        "if guess > 63",
-        "  let guess = 63",
-        "end",
+        "set fit = \"$&fit\"",
+        f"let guess = floor({TRIM_LOW} + (1 / {TARGET:.6e} - 1 / $full_low) / $fit + 0.5)",
+    ] + clamp("guess") + [
         "set trial = \"$&guess\"",
     ] + trial + [
         "set code = $trial",
         "set full_code = $full",
         "set zero_code = $zero",
-        "set direction = -1",
-        f"if {side}",
-        "  set direction = 1",
-        "end",
         "",
-        "* WALK TO THE TARGET",
-        # A slow line needs more current, so the walk goes up the DAC while
-        # the full scale stays above the target and stops where it crosses.
-        "set walking = 1",
-        f"repeat {TRIM_WALK}",
-        "  let next = $code + $direction",
-        "  if next < 0",
-        "    set walking = 0",
+        "* STEPS ALONG THE SLOPE",
+        "set stepping = 1",
+        f"repeat {TRIM_STEPS}",
+        "  if $stepping = 1",
+        f"    let next = floor($code + (1 / {TARGET:.6e} - 1 / $full_code) / $fit + 0.5)",
+    ] + nested(clamp("next"), 2) + [
+        "    if next = $code",
+        "      set stepping = 0",
+        "    end",
         "  end",
-        "  if next > 63",
-        "    set walking = 0",
-        "  end",
-        "  if $walking = 1",
+        "  if $stepping = 1",
         "    set trial = \"$&next\"",
     ] + nested(trial, 2) + [
-        "    set crossed = 1",
-        f"    if {side}",
-        "      if $direction = 1",
-        "        set crossed = 0",
-        "      end",
-        "    else",
-        "      if $direction = -1",
-        "        set crossed = 0",
-        "      end",
-        "    end",
-        "    set keep = 1",
-        "    if $crossed = 1",
-        "      set walking = 0",
-        f"      let distance_new = abs($full - {TARGET:.6e})",
-        f"      let distance_old = abs($full_code - {TARGET:.6e})",
-        "      if distance_new >= distance_old",
-        "        set keep = 0",
-        "      end",
-        "    end",
-        "    if $keep = 1",
+        f"    let distance_new = abs($full - {TARGET:.6e})",
+        f"    let distance_old = abs($full_code - {TARGET:.6e})",
+        "    if distance_new lt distance_old",
         "      set code = $trial",
         "      set full_code = $full",
         "      set zero_code = $zero",
+        "    else",
+        "      set stepping = 0",
         "    end",
         "  end",
         "end",
         "echo trim_code = $code",
         "echo trim_full = $full_code",
         "",
-        "* ALL CODES",
-        f"let spacing = {SPACING_GAIN} * $zero_code + {SPACING_MARGIN:.6e}",
-        f"let slope = {SPACING_GAIN} * $full_code / 127",
-        f"let stop = {leads * LEAD:.6e} + {bases} * spacing + {slopes} * slope",
+        "* ALL WINDOWS",
+        f"let spacing = {SPACING_GAIN} * ($zero_code + $full_code) + {SPACING_MARGIN:.6e}",
+        f"let stop = {LEAD:.6e} + {total} * spacing",
         "set spacing = \"$&spacing\"",
-        "set slope = \"$&slope\"",
         "set stop = \"$&stop\"",
-        "echo spacing_base = $spacing",
-        "echo spacing_slope = $slope",
-        "alterparam spacing_base = $spacing",
-        "alterparam spacing_slope = $slope",
+        "echo spacing = $spacing",
+        "alterparam spacing = $spacing",
         "reset",
+        f"option trtol={TRTOL}",
         "set trial = $code",
         "let vdd_level = $vdd_level",
     ] + dac_lines("trial") + [
@@ -305,11 +318,12 @@ def control(windows, half):
 
 # MEASUREMENT
 
-def edge_delays(time, line_in, line_out, level, count):
+def edge_delays(time, line_in, line_out, level, count, guard=0.0):
     """Delay of every input edge to its own output edge, in input order.
 
     The input starts low, so even edges rise and odd edges fall. Every output
-    edge must land before the next input edge, or the edges were not apart.
+    edge must land guard ahead of the next input edge, where the code may
+    change, or the edges were not apart.
     """
     rise_in = crossings(time, line_in, level, "rise")
     fall_in = crossings(time, line_in, level, "fall")
@@ -328,28 +342,26 @@ def edge_delays(time, line_in, line_out, level, count):
     if np.any(np.diff(launch) <= 0):
         raise RuntimeError("input edges out of order")
     delays = arrival - launch
-    if np.any(delays <= 0) or np.any(arrival[:-1] >= launch[1:]):
+    if np.any(delays <= 0) or np.any(arrival[:-1] >= launch[1:] - guard):
         raise RuntimeError("an output edge overlaps the next input edge")
     return delays
 
 
 def window_delays(delays, windows):
-    """Rising and falling delay per code from the last two edges of each window."""
+    """Rising and falling delay per code from the last two edges of its last window."""
     total = sum(count for _, count in windows)
     if len(delays) != total:
         raise RuntimeError(f"{len(delays)} edge delays for {total} scheduled edges")
-    codes = len(windows)
-    rise = np.full(codes, np.nan)
-    fall = np.full(codes, np.nan)
+    rise, fall = {}, {}
     index = 0
     for code, count in windows:
         for edge in (index + count - 2, index + count - 1):
             if edge % 2 == 0:
-                rise[code] = delays[edge]
+                rise[code] = float(delays[edge])
             else:
-                fall[code] = delays[edge]
+                fall[code] = float(delays[edge])
         index += count
-    if np.any(np.isnan(rise)) or np.any(np.isnan(fall)):
+    if set(rise) != set(fall) or len(rise) != len({code for code, _ in windows}):
         raise RuntimeError("a code has no measured edge")
     return rise, fall
 
@@ -367,6 +379,57 @@ def figures(text):
     return found
 
 
+def carry_figures(rise, fall):
+    """Carry-class figures, worst of rising and falling, as printed lines."""
+    results = {"rise": carry_linearity(rise), "fall": carry_linearity(fall)}
+    dnl_edge, dnl = worst_edge(results["rise"].dnl, results["fall"].dnl)
+    inl_edge, inl = worst_edge(results["rise"].inl, results["fall"].inl)
+    miss_edge, miss = worst_edge(results["rise"].miss, results["fall"].miss)
+    lines = [
+        f"dnl_lsb = {dnl:.4f}",
+        f"inl_lsb = {inl:.4f}",
+        f"weight_miss_lsb = {miss:.4f}",
+    ]
+    for edge, result in results.items():
+        lines += [
+            f"dnl_{edge}_lsb = {result.dnl:.4f}",
+            f"inl_{edge}_lsb = {result.inl:.4f}",
+            f"weight_miss_{edge}_lsb = {result.miss:.4f}",
+        ]
+    lines += [
+        f"worst_dnl_carry = {results[dnl_edge].worst_carry}",
+        f"worst_dnl_falling = {int(dnl_edge == 'fall')}",
+        f"worst_inl_code = {results[inl_edge].worst_inl_code}",
+        f"worst_inl_falling = {int(inl_edge == 'fall')}",
+        f"worst_miss_code = {results[miss_edge].worst_miss_code}",
+        f"worst_miss_falling = {int(miss_edge == 'fall')}",
+    ]
+    return lines
+
+
+def sweep_figures(rise, fall):
+    """Figures of all 128 codes, with the carry-class figures of the same run beside them."""
+    rise_array = np.array([rise[code] for code in range(FULL_CODE + 1)])
+    fall_array = np.array([fall[code] for code in range(FULL_CODE + 1)])
+    dnl_rise, inl_rise = dnl_inl(rise_array)
+    dnl_fall, inl_fall = dnl_inl(fall_array)
+    dnl_edge, dnl = worst_edge(worst_abs(dnl_rise), worst_abs(dnl_fall))
+    inl_edge, inl = worst_edge(worst_abs(inl_rise), worst_abs(inl_fall))
+    lines = [
+        f"dnl_lsb = {dnl:.4f}",
+        f"inl_lsb = {inl:.4f}",
+        f"dnl_rise_lsb = {worst_abs(dnl_rise):.4f}",
+        f"dnl_fall_lsb = {worst_abs(dnl_fall):.4f}",
+        f"inl_rise_lsb = {worst_abs(inl_rise):.4f}",
+        f"inl_fall_lsb = {worst_abs(inl_fall):.4f}",
+        f"worst_dnl_code = {worst_code(dnl_rise if dnl_edge == 'rise' else dnl_fall)}",
+        f"worst_dnl_falling = {int(dnl_edge == 'fall')}",
+        f"worst_inl_code = {worst_code(inl_rise if inl_edge == 'rise' else inl_fall)}",
+        f"worst_inl_falling = {int(inl_edge == 'fall')}",
+    ]
+    return lines + ["carry_" + line for line in carry_figures(rise, fall)[:3]]
+
+
 # RUN
 
 def environment():
@@ -378,7 +441,7 @@ def environment():
             "vdd": float(os.environ["SIGNOFF_VDD"]),
         }
     except KeyError as missing:
-        sys.exit(f"lin: {missing} is not set; run through signoff")
+        raise RuntimeError(f"{missing} is not set; run through signoff")
 
 
 def load_cell(folder):
@@ -391,12 +454,20 @@ def load_cell(folder):
     (folder / "load_cell.spice").write_text(text[start:end] + "\n")
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="lin")
+    parser.add_argument("--sweep", action="store_true", help="all 128 codes instead of the carry classes")
+    parser.add_argument("--settle", type=int, default=0, help="unmeasured edges added to every window")
+    arguments = parser.parse_args(argv)
+    sweep = arguments.sweep
+    if arguments.settle < 0:
+        raise RuntimeError("--settle must not be negative")
+
     env = environment()
     folder = env["folder"]
     folder.mkdir(parents=True, exist_ok=True)
     load_cell(folder)
-    windows = schedule()
+    windows = schedule(sweep_plan() if sweep else carry_plan(), arguments.settle)
     (folder / "lin.sp").write_text(deck(env, windows))
 
     with open(folder / "lin.log", "w") as log_file:
@@ -406,7 +477,7 @@ def main():
     found = figures(log)
     if result.returncode != 0 or "run_done" not in found or re.search(r"^\s*error", log, re.I | re.M):
         raise RuntimeError(f"simulation failed, see {folder / 'lin.log'}")
-    for name in ("trim_code", "spacing_base", "spacing_slope"):
+    for name in ("trim_code", "spacing"):
         if name not in found or not np.isfinite(found[name]):
             raise RuntimeError(f"{name} missing from the log")
 
@@ -414,27 +485,22 @@ def main():
     if data.ndim != 2 or data.shape[1] < 4:
         raise RuntimeError("waveform file is garbled")
     delays = edge_delays(data[:, 0], data[:, 1], data[:, 3], env["vdd"] / 2,
-                         sum(count for _, count in windows))
+                         sum(count for _, count in windows), LEAD)
     rise, fall = window_delays(delays, windows)
     np.savetxt(folder / "lin_edges.txt", delays, header="delay_s of every input edge, rising first")
-    np.savetxt(folder / "lin_delays.txt", np.column_stack([np.arange(128), rise, fall]),
+    codes = sorted(rise)
+    np.savetxt(folder / "lin_delays.txt", [[code, rise[code], fall[code]] for code in codes],
                header="code rise_s fall_s")
 
-    dnl_rise, inl_rise = dnl_inl(rise)
-    dnl_fall, inl_fall = dnl_inl(fall)
-    dnl_worst = max((dnl_rise, dnl_fall), key=worst_abs)
+    lines = sweep_figures(rise, fall) if sweep else carry_figures(rise, fall)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-
+    full = (rise[FULL_CODE] - rise[0] + fall[FULL_CODE] - fall[0]) / 2
     print(f"trim_code = {int(found['trim_code'])}")
-    print(f"fs_ns = {(rise[-1] - rise[0] + fall[-1] - fall[0]) / 2 * 1e9:.4f}")
+    print(f"fs_ns = {full * 1e9:.4f}")
+    print(f"fs_error_pct = {(full / TARGET - 1) * 100:.2f}")
     print(f"d0_ns = {(rise[0] + fall[0]) / 2 * 1e9:.4f}")
-    print(f"dnl_lsb = {max(worst_abs(dnl_rise), worst_abs(dnl_fall)):.4f}")
-    print(f"inl_lsb = {max(worst_abs(inl_rise), worst_abs(inl_fall)):.4f}")
-    print(f"dnl_rise_lsb = {worst_abs(dnl_rise):.4f}")
-    print(f"dnl_fall_lsb = {worst_abs(dnl_fall):.4f}")
-    print(f"inl_rise_lsb = {worst_abs(inl_rise):.4f}")
-    print(f"inl_fall_lsb = {worst_abs(inl_fall):.4f}")
-    print(f"worst_dnl_code = {worst_code(dnl_worst)}")
+    for line in lines:
+        print(line)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
 
 

@@ -225,24 +225,47 @@ else
 end
 
 * STARVED NODE RAMP AT CODE 127
+* A node that never reaches a mark fails its measure and keeps the value set
+* before it, so every mark starts at -1 and is checked.
 let ramp = 0
+let unsettled = 0
 foreach node xnom.n8 xnom.n9
+  let low_time = -1
+  let high_time = -1
   meas tran low_time when v($node)=$&low_mark rise=1 td=$&start
-  meas tran high_time when v($node)=$&high_mark rise=1 td=$&low_time
-  if high_time - low_time gt ramp
-    let ramp = high_time - low_time
+  if low_time gt 0
+    meas tran high_time when v($node)=$&high_mark rise=1 td=$&low_time
   end
+  if high_time gt 0
+    if high_time - low_time gt ramp
+      let ramp = high_time - low_time
+    end
+  else
+    let unsettled = unsettled + 1
+  end
+  let low_time = -1
+  let high_time = -1
   meas tran high_time when v($node)=$&high_mark fall=1 td=$&start
-  meas tran low_time when v($node)=$&low_mark fall=1 td=$&high_time
-  if low_time - high_time gt ramp
-    let ramp = low_time - high_time
+  if high_time gt 0
+    meas tran low_time when v($node)=$&low_mark fall=1 td=$&high_time
+  end
+  if low_time gt 0
+    if low_time - high_time gt ramp
+      let ramp = low_time - high_time
+    end
+  else
+    let unsettled = unsettled + 1
   end
 end
-if ramp lt period/2
-  let ramp_ns = ramp*1e9
-  print ramp_ns
+if unsettled gt 0
+  echo "ramp not measured: a starved node at code 127 never reaches 10% or 90% of the supply"
 else
-  echo "ramp not measured: a starved node at code 127 does not settle within half a period"
+  if ramp lt period/2
+    let ramp_ns = ramp*1e9
+    print ramp_ns
+  else
+    echo "ramp not measured: a starved node at code 127 does not settle within half a period"
+  end
 end
 
 * POWER OF THE CODE-127 LINE

@@ -27,6 +27,8 @@ CASES = [
     ("ff_105C_1v98", "ff", 1.98, 105, "low", "low", True, 70e-6),
     ("mim_high_ff_105C_1v98", "ff", 1.98, 105, "low", "high", False, 90e-6),
     ("mim_low_ss_n40C_1v62", "ss", 1.62, -40, "high", "low", False, 120e-6),
+    ("supply_low_ff_105C_1v62", "ff", 1.62, 105, "low", "low", False, 60e-6),
+    ("supply_high_ss_n40C_1v98", "ss", 1.98, -40, "high", "high", False, 100e-6),
 ]
 
 PARAMETER_NAMES = {"typical": "nom", "high": "high", "low": "low"}

@@ -231,24 +231,63 @@ column gives the present state with the run that shows it. The runs are
      - The survey reports only simulated currents and fails when full scale
        misses 2 ns by more than 0.3%.
      - ``survey``; ``tests/test_survey.py``
+   * - V6
+     - ``lin`` took 20 CPU minutes a sample and ran outside CI, so
+       ``dnl_fast`` and ``inl_fast`` were judged by nothing.
+     - medium
+     - ``lin`` measures the carry classes, codes 0 and 127 and eight spaced
+       codes in 3 to 4.5 CPU minutes a sample and runs in CI with 10 seeds
+       at three corners; the 128-code sweep runs under ``make lin``. At tt
+       the carry method is 0.05 LSB from the sweep in DNL and 0.01 LSB in
+       INL. Still open: DNL 1.28 LSB at ff and INL about 2 LSB at tt and ff.
+     - ``lin`` in CI (rows ``dnl_fast``, ``inl_fast``, ``lin_weights``);
+       ``lin_sweep`` at tt
    * - V7
      - The power figure left out the logic's output cells.
      - medium
      - ``power_logic_mw`` is measured and added.
      - ``whole`` at tt (row ``bias_power`` and ``power``)
+   * - V8
+     - The main line's own DAC output and diode differ from the replicas'.
+     - medium
+     - The replicas share one bias. ``bias_match`` measures the main line
+       against the replicas with 10 seeds: sigma 2.9 to 5.2%, against the
+       plan's estimate of 1.6%. Still open; a trim is planned beyond the
+       specification.
+     - ``bias_match`` in CI (stretch row ``main_match``)
    * - V9
      - The lock point could not be told apart from the main line's error.
      - medium
      - ``whole`` and ``whole_slow`` print ``replica_span_pct``, the
        replicas' long minus short in percent of the period, over the
        measurements after the last move.
-     - ``whole``, ``whole_slow``; the arbiter offset with seeds is not built
-       yet
+     - ``whole``, ``whole_slow``; ``arbiter`` in CI with 10 seeds (row
+       ``arbiter_offset``: 10.25 ps at ss, 4.87 ps at tt, 3.74 ps at ff in
+       the worst sample after its input stage was enlarged; the launch's own
+       mismatch, 11.2 ps at tt in ``launch``, is listed apart)
    * - V10
      - One word, "lost", stood for five different clock-path failures.
      - low
-     - Each failure prints its own reason.
-     - ``tests/test_whole.py``; ``whole``
+     - Each failure prints its own reason. ``arbiter`` presets no figure,
+       and prints a reason and no figure when its bracket check fails.
+     - ``tests/test_whole.py``; ``whole``; ``arbiter``
+   * - V11
+     - Bias noise from 10 kHz made most of the jitter estimate, though a
+       lane's clock recovery tracks it below about 1 MHz.
+     - low
+     - ``jitter`` integrates 1 MHz to 250 MHz and prints the wander apart.
+       Its line part (1.32 ps at tt) agrees within 20% with a hand estimate
+       from the starving devices' white noise (1.09 ps), after its probe
+       gates were taken off the shared gate lines.
+     - ``jitter`` in CI; the hand estimate in the datasheet
+   * - V12
+     - Figures with no run, contradictions, and "covered by" runs never
+       made.
+     - low
+     - Every figure in the README and datasheet names its run, and this
+       table names only runs that were made. The lock plot of
+       ``doc/plots.py`` is not committed yet.
+     - reading the README, datasheet and this table
    * - W1
      - With a 0.6 mW bias the replica tau stays at 2.8 to 6.8 ns.
      - high
@@ -262,14 +301,30 @@ column gives the present state with the run that shows it. The runs are
      - high
      - The filter stays bypassed until ``track``, which rises at the first
        reversal of the decisions after lock; its node is held on the diode
-       until then.
-     - logic testbench; ``whole`` (``code127_drift_pct``)
+       until then. The bypass first left a 15 mV kick on the control node at
+       ff (7.1% of code-127 delay in ``whole_slow``); half-width dummies
+       bring it to about 1 mV at every corner (``handover``), and
+       ``whole_slow`` at ff then drifted by -1.2%, from a one-code move of
+       the loop after the first window.
+     - logic testbench; ``handover`` at three corners; ``whole``,
+       ``whole_slow`` (``code127_drift_pct``)
+   * - W3
+     - Units do not add where R_on C_u or the node's slope depends on the
+       code, and bit weights from the carries do not show it.
+     - high
+     - R_on C_u is 2.98 ps at ss. ``lin`` checks the weights against eight
+       spaced codes. They miss by 3.9 to 5.5 LSB, and a run with ideal
+       unit switches still missed by 3.8 LSB at tt, so the node's slope and
+       not the switch is the suspect. Still open.
+     - ``lin`` at three corners (row ``lin_weights``); ``stage_units``
    * - W4
      - Separate replica diodes give 5 to 7% sigma of full scale.
      - high
-     - The two replicas share one DAC output and one diode. The matching
-       runs with seeds are not built yet.
-     - ``bias_match`` (not built yet)
+     - The two replicas share one DAC output and one diode. With 10 seeds
+       the replicas' error from unequal long and short lines has a sigma of
+       0.51 to 1.00%, and the main line against the replicas 2.9 to 5.2%.
+     - ``bias_match`` in CI (stretch rows ``main_match`` and
+       ``replica_match``)
    * - W5
      - A one-step dither leaves the mean current half a step off the
        balance.

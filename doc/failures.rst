@@ -88,6 +88,25 @@ Climbing count read as a dither
    still moving read as settled (62.05 cycles in a test). The count must
    also turn back within the last eight decisions.
 
+Code 0 read long after code 127
+   The first carry-class ``lin`` at tt gave a DNL of 1.60 LSB at carry 0
+   and an INL of 7.56 LSB, because code 0, measured right after code 127,
+   read about 25 ps long, and d(0) enters every bit weight. Ten code-0 edges
+   after code 127 (run ``settle_tt``, 6 ns apart) went 2689, 2670, 2666,
+   2664 and 2663 ps. With 2 nF on both gate lines the same run moved only
+   from 2729 to 2719 ps, so about 16 ps was the replica-sized gate lines
+   settling (tau near 10 ns), and the rest the off bottom plates creeping
+   (bit-6 plate of cell 1 from -0.371 to -0.322 V over five cycles).
+   ``lin`` now drives one even edge train, adds three unmeasured edges
+   where 31 or more units turn off, and measures code 127 again at the
+   end. DNL went to 0.76 and INL to 1.97 LSB at tt, within 0.05 LSB of the
+   128-code sweep.
+
+Search code lost between transients
+   A vector made in the ``lin`` search vanished with its plot at the next
+   ``tran``, so the next trial code was empty ("RHS invalid"). The fit is
+   kept as a string variable.
+
 Delay line, DAC and bias
 ------------------------
 
@@ -196,6 +215,38 @@ Slow copy mirror in the bias
    where the control node sits near 0.65 V, so both bypass devices are
    low-threshold now.
 
+Filter hand-over kick
+   In ``whole_slow`` at ff the main line's code-127 delay moved by +7.1%
+   between its first window and the end of the run, after ``track`` rose at
+   cycle 134. A bias block alone at the lock current, with ``track`` stepped
+   high (``handover``, run at the three corners), showed the
+   cause: the bypass devices left their channel charge and gate feedthrough
+   on the control node, which jumped by +14.9 mV at ff (pg +6.8 mV), +1.2 mV
+   at tt and -6.9 mV at ss, and recovered through the filter over several
+   hundred ns. Half-width dummy devices on the control node, switched the
+   other way, take the charge back. The jump is now -1.1, -1.0 and -1.0 mV
+   at ff, tt and ss (pg -0.46, -0.49 and -0.56 mV). Dummies of 0.8 and 0.9
+   times half width were also run and left a larger jump at ss.
+
+Units that do not add
+   The carry-class ``lin`` found the delay of code 127 longer than the sum
+   of the seven bit weights by 3.8 to 5.5 LSB at every corner, so the
+   INL built from the weights misses the spaced codes by far more than
+   0.2 LSB (``lin_weights``), and the measured INL is 1.97 LSB at tt and
+   2.18 LSB at ff. A run at tt with every unit switch replaced by an ideal
+   switch (no on-resistance and no off residual, scratch copy) still missed
+   by 3.8 LSB, so the switch lag of the design review is not the main
+   cause. The suspect is the next cell's delay, which depends on its input
+   ramp and so on the same code; no run has shown it yet, and the row stays
+   open.
+
+Main bias path mismatch
+   ``bias_match`` gave the main line a full-scale sigma of 2.9 to 5.2%
+   against the replica pair over 10 seeds. With the DAC replaced by ideal
+   currents (scratch copy, tt) the sigma stayed 4.83%, so the bias blocks
+   and not the DAC set it. The device that dominates is not shown yet, and
+   the stretch row stays open.
+
 Sub-step cells from stacked units
    Sub-step cells made of 8, 4 and 2 unit devices in series carried 0.875,
    0.89 and 0.93 of their nominal share at tt (0.86 to 0.94 over corners),
@@ -228,6 +279,23 @@ Launch on the first edge
    the counter in the state before t0, and ``cal_clk`` comes from a separate
    flop that resets low.
 
+Arbiter offset from its input stage
+   With 10 mismatch samples the arbiter's offset reached 14.3 ps at ss and
+   7.8 ps at tt. Splitting the offset into the skew of the two ramps at the
+   latch and the rest (``arbiter`` at ss, 10 seeds) gave the input stage a
+   sigma of 6.5 ps and the latch 2.3 ps. The input inverters and the ramp
+   devices got nine times their gate area at the same W/L, and the worst
+   samples are now 10.25 ps at ss, 4.87 ps at tt and 3.74 ps at ff, with a
+   decision time of 631 ps at ss. Four times the area on the clock
+   inverters, and the input pair with twice the ramp drive, were also run
+   and gave less with a slower decision. The row stays open.
+
+Launch too slow inside the offset search
+   With the launch block in the arbiter deck, each search transient took
+   62 s against 8.7 s, and a sample took 12 minutes. The offset search runs
+   on the line-output buffers alone, and the launch's own mismatch is
+   listed apart (11.2 ps at tt in one of 10 samples of ``launch``).
+
 Timestep too small at 2 ps
    The receiver and launch decks stopped with "timestep too small" at 16 ns
    with a 2 ps print step, and ran with 1 ps or 1.7 ps. They use 1.7 ps.
@@ -252,6 +320,27 @@ Stale measures
 Threshold from an unsaved node
    ``dac_step`` took its half-supply threshold from ``v(vdd)`` without saving
    it and failed after its whole transient.
+
+Step size in ``bias_match``
+   KLU with trtol 1 and a 100 ps step limit moved ``main_replica_pct`` by
+   0.8% against the default solver, a 50 ps limit by 0.24% and 35 ps by
+   0.07%. The deck uses KLU with a 20 ps limit, which matched exactly.
+
+Jitter probes on the shared gate lines
+   The line part of ``jitter`` read 3.16 ps at tt against a hand estimate
+   of 1.09 ps from the starving devices' white noise. The probe devices
+   sat on the shared gate lines, whose noise is common to every cell and
+   already counted in the bias part, so at 100 MHz their drain noise was
+   2.3 (PMOS) and 2.4 (NMOS) times the device's own (19.06 against
+   8.20 pA/sqrt(Hz) for the PMOS with the probe gates filtered). Each probe
+   gate now reaches its line through 1 GOhm and 1 uF, and the line part
+   reads 1.32 ps.
+
+Ramp measure voided ``line_pulse``
+   At the crossed corners, where a starved node never reaches 10% or 90%
+   of the supply, the ramp measure failed and the run was void. Every mark
+   now starts at -1, is checked, and a node that never reaches it prints
+   the reason instead of a ramp.
 
 Bias filter node left behind
    While ``track`` was low the filter node charged from the diode only

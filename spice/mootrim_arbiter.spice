@@ -28,13 +28,15 @@ xmpb2 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=
 .ends mootrim_arbiter_sr
 
 * Input stage of one side, with a fast clock branch and a slow data ramp
+* The data path has nine times its first gate area at the same W/L, because
+* at the first size its mismatch gave most of the offset (up to 14 ps at ss).
 .subckt mootrim_arbiter_input a clk ramp vdd vss
-xmn1 ab a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26      $ small load on the replica buffer
-xmp1 ab a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94          $ twice n for equal edges
+xmn1 ab a vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.45 ad=0.7308 as=0.7308 pd=5.62 ps=5.62      $ loads the replica buffer with about 30 fF
+xmp1 ab a vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.45 ad=1.462 as=1.462 pd=10.66 ps=10.66          $ twice n for equal edges
 xmnc clk ab vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58           $ sharp edge at the latch tail
 xmpc clk ab vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58             $ twice n for equal edges
-xmnd ramp ab vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak, so the ramp spans the latch's sampling window
-xmpd ramp ab vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26       $ twice n for equal edges
+xmnd ramp ab vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.45 ad=0.3654 as=0.3654 pd=3.1 ps=3.1   $ weak, so the ramp spans the latch's sampling window
+xmpd ramp ab vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.45 ad=0.7308 as=0.7308 pd=5.62 ps=5.62       $ twice n for equal edges
 .ends mootrim_arbiter_input
 
 .subckt mootrim_arbiter long short late vdd vss

@@ -13,6 +13,12 @@ xin ibias ibias vddb vddb sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56
 * 0.65 V, and the weak bypass then added about 2 ns to the replica settling.
 xbp ibias track ctrl vddb sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bypass while track is low
 xbn ibias trackb ctrl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Half-width dummies on the control node take back the channel charge and
+* gate feedthrough that the bypass leaves there when track rises. Without
+* them the node jumped 15 mV at ff and the main line ran 7% slow for
+* several hundred ns after the hand-over.
+xbpd ctrl trackb ctrl vddb sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy, half of xbp
+xbnd ctrl track ctrl vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dummy, half of xbn
 * The resistor pairs NMOS and PMOS, because the control node sits at 0.7 V
 * at ss and at 1.4 V at ff, where either device alone is nearly off.
 xrp1 ibias vss rp vddb sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1 Mohm

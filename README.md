@@ -96,9 +96,10 @@ signoff/mootrim.toml`. Only a run whose last line is SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`, which CI prints. `make sim` runs the main job, `whole` at
 the typical corner. `make blocks` runs every block bench at the three
-corners, `make lin` the linearity runs, and `make sweep` the survey of the
-crossed supply and MIM corners. These are too long for CI or read by no
-locked row, so their results are recorded in the datasheet.
+corners, `make lin` the 128-code sweep beside the carry-class `lin` at tt,
+`make cross` every block's short bench at the crossed corners, and `make
+sweep` the survey. These are too long for CI or read by no row, so their
+results are recorded in the datasheet.
 
 ## Benches
 
@@ -118,9 +119,14 @@ took 48 minutes. A machine with two cores needs about three times as long.
 | `dac_step` | DAC write into the three lines, replica residual at t8 | yes | 2 min a corner |
 | `survey` | replica pair at fixed bias, five corner combinations | yes, once | 6 min |
 | `jitter` | `.noise` estimate at code 127 | yes | under 1 min a corner |
-| `lin` | trim search and all 128 codes, mismatch samples | no, `make lin` | about 20 CPU min a sample at tt (first build) |
+| `lin` | carry classes, codes 0 and 127 and eight spaced codes at each sample's lock current, 10 seeds and nominal | yes | 3 to 4.5 CPU min a sample |
+| `bias_match` | main line against the replica pair at one DAC code, 10 seeds and nominal | yes | about 2 CPU min a sample |
+| `arbiter` | offset search with the line-output buffers, decision time, 10 seeds and nominal | yes | under 1 CPU min a sample |
+| `lin_sweep` | all 128 codes at tt, beside `lin` on the same line | no, `make lin` | about 17 CPU min |
+| `handover` | main bias alone, kick of the filter hand-over when `track` rises | no, `make blocks` | seconds |
 | `stage_dc`, `stage_units`, `dac_dnl`, `dac_settle` | line and DAC budgets | no, `make blocks` | 0.1 to 5 CPU min a corner |
-| `rx`, `launch`, `arbiter`, `driver` | receiver, sequencer, arbiter offset, output edge | no, `make blocks` | 0.1 to 2.5 CPU min a corner |
+| `rx`, `launch`, `driver` | receiver, sequencer, output edge | no, `make blocks` | 0.1 to 2.5 CPU min a corner |
+| crossed corners | each block's short bench at four crossings (`benches/cross.toml`) | no, `make cross` | about 40 CPU min |
 
 ## Files
 

@@ -115,6 +115,98 @@ when full scale misses by more than 0.3%. From the `survey` run of
 The spread of 2.19 over all five cases uses the DAC's whole span of 2.33,
 so I_nom is only a quarter of a percent from the edge of its window.
 
+## Linearity
+
+`lin` measures the seven carry transitions (2^j - 1 to 2^j), codes 0 and
+127 and eight spaced codes (15, 31 to 127 in steps of 16), rising and
+falling, with isolated edges at the DAC code where full scale is nearest
+127/128 of the period. DNL is the worst carry step, and INL the worse of
+the line built from the bit weights at all 128 codes and the measured codes
+themselves, both against an endpoint fit. The weights must predict the
+spaced codes within 0.2 LSB. From `signoff sim` runs of 2026-12-20, no
+mismatch (the seeded figures are in the README's results):
+
+| figure | tt_27C_1v80 | ss_n40C_1v62 | ff_105C_1v98 |
+|---|---|---|---|
+| DNL, worst carry | 0.764 LSB (carry 6, falling) | 0.536 LSB | 1.278 LSB (carry 6, falling) |
+| INL | 1.973 LSB | 1.398 LSB | 2.183 LSB |
+| code 127 against the bit weights | 5.47 LSB | 3.88 LSB | 5.44 LSB |
+| full scale at the chosen DAC code | 2.012 ns | 1.996 ns | 2.066 ns |
+| CPU time | 271 s | 230 s | 247 s |
+
+At tt the 128-code sweep (`lin_sweep`, `make lin`, same line and window
+rule) gave a DNL of 0.810 LSB (code 64, rising) and an INL of 1.963 LSB
+(code 62, falling) in 1055 CPU s. The carry method read 0.046 LSB lower in
+DNL and 0.011 LSB higher in INL. Within one carry class the sweep's DNL
+spread by up to 0.3 LSB (class 4: 0.21 LSB at code 16, 0.51 LSB at 48, 80
+and 112), so equal classes do not give equal steps on this line.
+
+## Matching
+
+From `signoff sim` runs of 2026-12-20 with 10 seeds at each corner:
+
+| figure | tt_27C_1v80 | ss_n40C_1v62 | ff_105C_1v98 |
+|---|---|---|---|
+| main line against replicas, mean and sigma (`bias_match`) | 0.16 and 4.28% | -0.07 and 2.94% | 0.83 and 5.22% |
+| replicas' error from unequal long and short lines, mean and sigma | 0.07 and 0.67% | -0.09 and 0.51% | 0.29 and 1.00% |
+| arbiter offset, worst sample (`arbiter`) | 4.87 ps | 10.25 ps | 3.74 ps |
+| arbiter decision time, no mismatch | 420 ps | 631 ps | 340 ps |
+
+`bias_match` holds the DAC at the corner's lock code, the main bias with
+its filter bypassed, the replica bias and the three lines, launched as the
+sequencer does. The main line's code-0 delay varies with sigma 3.5% at tt
+against 1.8% for the short replica, and its code-0 and code-127 delays move
+together, which points at the bias path. With the DAC replaced by ideal
+currents the sigma at tt stayed 4.83% (scratch copy of `bias_match`, 10
+seeds), so the DAC is not the cause and the bias blocks are. Which of
+their devices dominates has not been run; the NMOS gate line's diode
+(2.5 by 0.3 um, 1:8 to one starving NMOS) is the smallest. The launch was left out of
+the arbiter's offset search, because it made a sample take 12 minutes. On
+its own, its spacing error reached 11.2 ps at tt in 10 samples (`launch`).
+
+## Crossed corners
+
+Each block's short bench ran once at four crossings that the
+specification's ranges allow (`make cross`, `benches/cross.toml`, runs of
+2026-12-20). Each crossing carries its own lock current per line, from the
+survey's search: 86.0 uA (ss, -40 C, 1.98 V), 43.5 uA (ff, 105 C, 1.62 V),
+87.8 uA (ff devices, MIM high, 105 C, 1.98 V) and 44.0 uA (ss devices,
+MIM low, -40 C, 1.62 V).
+
+| bench | ss, 1.98 V | ff, 1.62 V | ff, MIM high | ss, MIM low |
+|---|---|---|---|---|
+| `line_pulse`: lost at 0.85 times, D0 | 0, 1.117 T | 8 (6 at 1.0 times), 1.622 T | 0, 1.078 T | 8 (8 at 1.0 times), 1.729 T |
+| `bias_filter`: replica tau | 7.50 ns | 13.2 ns | 9.60 ns | 10.1 ns |
+| `dac_dnl`: DNL, INL | 0.0015, 0.021 LSB | 0.0015, 0.022 LSB | 0.0015, 0.022 LSB | 0.0018, 0.027 LSB |
+| `dac_step`: replica residual | 5.99 codes | 9.97 codes | 9.69 codes | 6.40 codes |
+| `rx`: delay, duty error | 160 ps, 0.26% | 173 ps, 0.05% | as ff | as ss |
+| `driver`: edge | 23.2 ps | 28.2 ps | as ff | as ss |
+| `launch`: spacing error | 0.38 ps | 0.30 ps | as ff | as ss |
+| `arbiter`: offset, decision time | 1.46 ps, 376 ps | 1.86 ps, 478 ps | 1.66 ps, 341 ps | 1.86 ps, 634 ps |
+| `jitter`: total (line, bias) | 5.82 (0.96, 5.74) ps | 9.09 (1.82, 8.90) ps | 5.26 (1.01, 5.16) ps | 10.3 (1.73, 10.2) ps |
+
+The receiver, driver, launch and arbiter hold no passives, so their MIM
+crossings equal the locked ss and ff corners (the receiver and driver were
+run and reproduce them exactly). What failed: the line loses pulses at
+500 MHz at ff with 1.62 V and at ss with MIM low, where both lock near the
+DAC's bottom with D0 of 1.6 to 1.7 periods (the mechanism of the fast-range
+failure at tt and ff). The survey's own crossed cases put ff with 1.62 V
+0.34 codes above the DAC's bottom (`survey`, row `cross_lock`).
+
+## Jitter
+
+`jitter` is a `.noise` estimate at code 127 and the lock current,
+integrated from 1 MHz to 250 MHz, with the wander below 1 MHz printed
+apart. Its line part was checked by hand at tt from cell 8's operating
+point at the crossing of its output (`--schematic` transient): the
+starving PMOS carries 314 uA with gm 3.71 mS into 115 fF (ramp 2.74 V/ns),
+and the NMOS 409 uA with gm 3.41 mS into 127 fF (3.22 V/ns). With a
+channel noise of 4kT gm (gamma = 1, which the kit's PMOS shows, 8.19
+against 8.24 pA/sqrt(Hz)) integrated over the ramp to mid-rail, one stage
+adds 0.32 ps (PMOS) or 0.22 ps (NMOS), and the 16 stages 1.09 ps. The
+bench prints 1.32 ps, within 20%. Most of the difference is the NMOS
+flicker noise, still 13.8 pA/sqrt(Hz) at 100 MHz.
+
 ## Known limitations
 
 These are open and are listed in `signoff/pending` where a row depends on
@@ -133,14 +225,23 @@ them.
 - In the slow range at ss the loop ends at code 63 with the replicas' long
   minus short at 102.6% of the period (`whole_slow`), so the lock there
   needs more than the DAC's top. Full scale still came out at 4.029 ns.
-- At ff in the slow range the main line's code-127 delay moved by 7.1%
-  between its first window and the end of the run, after `track` rose at
-  cycle 134. The filter's hand-over is the suspect and has not been shown by
-  a run yet.
+- The units of the line do not add. Code 127 is 3.9 to 5.5 LSB longer
+  than the sum of the seven bit weights, so the INL is 1.97 LSB at tt and
+  2.18 LSB at ff, and the DNL of the top carry 1.28 LSB at ff (`lin`).
+- The main line's bias path differs from the replicas' by 2.9 to 5.2%
+  sigma in full scale over 10 mismatch samples (`bias_match`), far from the
+  0.5% that a trim beyond the specification is planned to reach.
+- The arbiter's offset reaches 10.25 ps at ss and 4.87 ps at tt in the
+  worst of 10 samples, and the launch alone 11.2 ps at tt (`arbiter`,
+  `launch`).
+- At ff with 1.62 V the loop locks 0.34 codes above the DAC's bottom, and
+  at that corner and at ss with 1.62 V and MIM low the line loses pulses
+  at 500 MHz (`survey`, crossed corners below).
 - An off unit's bottom plate floats, so the delay after a skew-code change
   depends on the code's history for a while.
-- The jitter estimate from `.noise` is 7.6 ps at tt (line 3.2 ps, bias
-  6.9 ps, from 1 to 250 MHz) with 4.7 ps of wander below 1 MHz (`jitter`),
-  far above the 0.5 ps stretch figure.
-- All 128 codes of `lin` take about 20 CPU minutes a sample, so the
-  linearity rows run under `make lin` and not in CI.
+- The jitter estimate from `.noise` is 7.1 ps at tt (line 1.3 ps, bias
+  7.0 ps, from 1 to 250 MHz) with 4.7 ps of wander below 1 MHz (`jitter`),
+  far above the 0.5 ps stretch figure. The bias part dominates.
+- The DAC's unit groups are written with `m`, and copies made with `m`
+  share one mismatch draw, so a group mismatches as one unit does. Its
+  mismatch figures are pessimistic by up to the root of the group size.
