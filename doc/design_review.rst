@@ -284,9 +284,9 @@ column gives the present state with the run that shows it. The runs are
      - Figures with no run, contradictions, and "covered by" runs never
        made.
      - low
-     - Every figure in the README and datasheet names its run, and this
-       table names only runs that were made. The lock plot of
-       ``doc/plots.py`` is not committed yet.
+     - The README's results and the datasheet's tables name their runs,
+       and this table names only runs that were made. The lock plot of
+       ``doc/plots.py`` is committed and names its runs.
      - reading the README, datasheet and this table
    * - W1
      - With a 0.6 mW bias the replica tau stays at 2.8 to 6.8 ns.

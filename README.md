@@ -35,49 +35,53 @@ low impedance.
 ## Results
 
 The figures are from `signoff run signoff/mootrim.toml` in a fresh clone on
-2026-12-20 (the CI command; its verdict was SIGNOFF FAIL, because
-`settle_slow`, `main_replica` and `bias_power` were not on the pending list
-yet), on schematic transistors with
-estimated wire loads. The fast-range whole-circuit figures are from `signoff
-sim signoff/mootrim.toml whole` at each corner on the same day, after the
-fast deck's marker pulse was moved (see the design failures). No block is
-drawn yet, so there is no extracted figure, and the real-number model is not
+2026-12-20 (the CI command, which took 72 minutes and ended SIGNOFF OPEN:
+every failing row is on the pending list), on schematic transistors with
+estimated wire loads. Rows with mismatch give the worst of 10 seeded
+samples, or the sigma of the 10 where the row says so. No block is drawn
+yet, so there is no extracted figure, and the real-number model is not
 built yet.
 
 | row | limit | tt_27C_1v80 | ss_n40C_1v62 | ff_105C_1v98 | status |
 |---|---|---|---|---|---|
-| full scale, fast (ns) | 1.945 to 2.024 | 1.914 | 1.940 | no pulses | pending |
+| full scale, fast (ns) | 1.945 to 2.024 | 1.914 | 1.939 | no pulses after 203 ns | pending |
 | settling, fast (cycles) | 80 | not shown | not shown | not shown | pending |
-| output edge 20 to 80% (ps) | 80 | 27.1 | 35.0 | no pulses | pending |
-| power at code 127 (mW) | 7, tt only | 6.66 | | | met |
+| output edge 20 to 80% (ps) | 80 | 26.7 | 35.0 | no pulses | pending |
+| power at code 127 (mW) | 7, tt only | 6.67 | | | met |
 | carry DNL, whole circuit (LSB) | 0.8, tt only | 5.20 | | | pending |
 | lock margin (codes) | at least 1 | 17 | 5 | 7 | met |
 | code wander after lock (codes) | 1 | 2 | 1 | 0 | pending |
 | bias and DAC power (mW, own row) | 1.5, tt only | 1.47 | | | met |
-| replicas' long minus short at the final code (% of T) | printed | 101.8 | 100.0 | 100.1 | printed |
-| full scale, slow (ns) | 3.889 to 4.048 | 4.024 | 4.029 | 4.018 | met |
+| replicas' long minus short at the final code (% of T) | printed | 101.8 | 99.9 | 100.2 | printed |
+| full scale, slow (ns) | 3.889 to 4.048 | 3.961 | 4.028 | 4.019 | met |
 | settling, slow (cycles) | 80 | 62.4 | not shown | not shown | pending |
-| lock at the crossed MIM and supply corners (codes, own row) | at least 1 | 1.10 | | | met |
-| jitter at code 127, .noise estimate (ps, stretch) | 0.5 | 7.60 | 6.50 | 8.64 | printed |
-| replica bias tau (ns, own row) | 1.5 | 10.06 | 7.26 | 11.99 | pending |
-| replica residual at t8 (codes, own row) | 0.25 | 7.59 | 5.86 | 11.16 | pending |
+| DNL, fast, 10 samples (LSB) | 0.8 | 0.85 | 0.63 | 1.38 | pending |
+| INL, fast (LSB) | 1.5 | 1.97 | 1.40 | 2.18 | pending |
+| bit weights against spaced codes, 10 samples (LSB, own row) | 0.2 | 5.64 | 4.16 | 5.77 | pending |
+| lock at the crossed corners (codes, own row) | at least 1 | 0.34 | | | pending |
+| jitter at code 127, .noise estimate (ps, stretch) | 0.5 | 7.13 | 6.00 | 8.22 | printed |
+| replica bias tau (ns, own row) | 1.5 | 10.07 | 7.27 | 12.00 | pending |
+| replica residual at t8 (codes, own row) | 0.25 | 6.67 | 5.78 | 12.70 | pending |
 | lost pulses at 0.85 times the lock current (own row) | 0 | 8 | 0 | 8 | pending |
 | D0 (periods, own row) | 1.3 | 1.332 | 1.225 | 1.561 | pending |
 | starved-node ramp (ns, own row) | 0.6 | 0.671 | 0.507 | not settled | pending |
 | rising against falling full scale (%, own row) | 1 | 8.79 | 0.62 | not measured | pending |
-| main line against replicas (%, own row) | 0.3 | 6.27 | 3.19 | not measured | pending |
-| DNL and INL, fast (LSB) | 0.8 and 1.5 | `lin` not in CI | | | pending |
+| main line against replicas (%, own row) | 0.3 | 7.02 | 2.52 | no pulses | pending |
+| main line against replicas, sigma of 10 samples (%, stretch) | 0.5 | 4.28 | 2.94 | 5.22 | printed |
+| replicas' error from unequal lines, sigma of 10 samples (%, stretch) | 0.5 | 0.67 | 0.51 | 1.00 | printed |
+| arbiter offset, 10 samples (ps, own row) | 4 | 4.87 | 10.25 | 3.74 | pending |
 
-The slow range now locks and meets its full scale at every corner, but its
-settling is not shown at ss and ff. In the fast range the line is the
-limit. At 500 MHz and code 127 the main line passes no pulse at ff and
-loses pulses at 0.85 times the lock current at tt, it runs 3 to 6% short of
-the replicas where it works, and the replica bias settles with a tau of 7
-to 12 ns, so the search decides on a stale bias. The power at tt is
-6.66 mW: 3.84 mW main line, 0.82 mW replicas, 1.47 mW bias and DAC,
-0.52 mW the rest. `doc/datasheet.md`
-lists these limitations, `doc/failures.rst` the failures met on the way,
-and `doc/design_review.rst` the review faults with the run that covers each.
+The slow range locks and meets its full scale at every corner, but its
+settling is shown at tt only. In the fast range the line is the limit. At
+500 MHz and code 127 the main line stops passing pulses at ff and loses
+pulses at 0.85 times the lock current at tt, it runs 2.5 to 7% short of the
+replicas where it works, and the replica bias settles with a tau of 7 to
+12 ns, so the search decides on a stale bias. The line's units do not add,
+so its INL is about 2 LSB at tt and ff. The power at tt is 6.67 mW:
+3.84 mW main line, 0.83 mW replicas, 1.47 mW bias and DAC, 0.53 mW the
+rest. `doc/datasheet.md` lists these limitations, `doc/failures.rst` the
+failures met on the way, and `doc/design_review.rst` the review faults with
+the run that covers each.
 
 ## Set-up and test
 
@@ -107,19 +111,21 @@ Every bench runs at the three corners of the specification (tt_27C_1v80,
 ss_n40C_1v62, ff_105C_1v98) unless the table says otherwise. The times are
 the wall time of each ngspice run (one thread) in the CI run named above, on
 an 8-core machine where up to eight ran at once; the whole of `signoff run`
-took 48 minutes. A machine with two cores needs about three times as long.
+took 72 minutes. `main_step` started only after 44 minutes, once `lin` had
+shared the first wave with the whole-circuit runs. A machine with two cores
+needs about three times as long.
 
 | bench | what it runs | in CI | time |
 |---|---|---|---|
-| `whole` | whole circuit, fast range, logic in d_cosim, 265 periods | yes | 30 to 34 min a corner |
-| `whole_slow` | whole circuit, slow range, 150 periods | yes | 27 to 28 min a corner |
-| `main_step` | main line after a code step against the replica pair | yes | 19 to 24 min a corner |
+| `whole` | whole circuit, fast range, logic in d_cosim, 265 periods | yes | 32 to 36 min a corner |
+| `whole_slow` | whole circuit, slow range, 150 periods | yes | 28 to 30 min a corner |
+| `main_step` | main line after a code step against the replica pair | yes | 24 to 28 min a corner |
 | `line_pulse` | one line at 500 MHz, code 127, 1.0 and 0.85 times the lock current | yes | 1 min a corner |
 | `bias_filter` | replica bias step and main filter | yes | 3 to 4 min a corner |
 | `dac_step` | DAC write into the three lines, replica residual at t8 | yes | 2 min a corner |
-| `survey` | replica pair at fixed bias, five corner combinations | yes, once | 6 min |
+| `survey` | replica pair at fixed bias, seven corner combinations | yes, once | about 9 min |
 | `jitter` | `.noise` estimate at code 127 | yes | under 1 min a corner |
-| `lin` | carry classes, codes 0 and 127 and eight spaced codes at each sample's lock current, 10 seeds and nominal | yes | 3 to 4.5 CPU min a sample |
+| `lin` | carry classes, codes 0 and 127 and eight spaced codes at each sample's lock current, 10 seeds and nominal | yes | 3 to 5 CPU min a sample, 3.8 on average |
 | `bias_match` | main line against the replica pair at one DAC code, 10 seeds and nominal | yes | about 2 CPU min a sample |
 | `arbiter` | offset search with the line-output buffers, decision time, 10 seeds and nominal | yes | under 1 CPU min a sample |
 | `lin_sweep` | all 128 codes at tt, beside `lin` on the same line | no, `make lin` | about 17 CPU min |

@@ -53,26 +53,34 @@ first `cal_clk` comes on the seventh clock edge after reset release, so the
 last search step lands near cycle 55 and `locked` near cycle 63.
 
 The DAC gives I = I_nom (0.6 + 0.8 (dac + fine/8) / 63) on the main output
-and twice that on the replica output, with I_nom = 71.6 uA (20 uA into 22
-reference units). The DAC steers every unit's current to its output or to a
+and twice that on the replica output, with I_nom = 71.4 uA at tt (20 uA into
+22 reference units, `survey` in the CI run of 2026-12-20). The DAC steers every unit's current to its output or to a
 dump node, so a write settles without a kick on the unit gate line.
+
+![DAC code from reset release at tt in both ranges](lock_tt.png)
+
+The plot shows the DAC code of `whole` and `whole_slow` at tt in the CI run
+of 2026-12-20, drawn by `doc/plots.py` from the two runs' `whole.dat` and
+`whole_slow.dat`; the dotted line marks `locked`. In the fast range the
+search ends at 15 and tracking walks to 17 by cycle 207, because the
+search decided on a replica bias that had not settled.
 
 ## Characteristics
 
 The rows of the specification, with their figures and runs, are in the
 results table of the README. The slow range meets its full scale at every
-corner: 4.024, 4.029 and 4.018 ns at tt, ss and ff (`whole_slow` in the CI
+corner: 3.961, 4.028 and 4.019 ns at tt, ss and ff (`whole_slow` in the CI
 run of 2026-12-20), with settling shown at tt only (62.4 cycles). Its carry
-DNL from clock pin to output is 1.29, 0.78 and 3.18 LSB, and its output edge
+DNL from clock pin to output is 1.29, 0.79 and 3.20 LSB, and its output edge
 27.1, 34.7 and 24.4 ps. In the slow range the loop locks at codes 24, 63 and
 9, so ss sits at the top of the DAC there.
 
 ## Block figures
 
 The line and bias figures below come from the CI run of `signoff run
-signoff/mootrim.toml` on 2026-12-20, and the DAC figures from `signoff sim
-signoff/mootrim.toml BENCH --corner CORNER` runs of the same day, schematic,
-each corner at its own lock current.
+signoff/mootrim.toml` on 2026-12-20, and the DAC and hand-over figures from
+`signoff sim signoff/mootrim.toml BENCH --corner CORNER` runs of the same
+day, schematic, each corner at its own lock current.
 
 | figure | bench | tt_27C_1v80 | ss_n40C_1v62 | ff_105C_1v98 |
 |---|---|---|---|---|
@@ -83,10 +91,12 @@ each corner at its own lock current.
 | output duty at 0.85 times | `line_pulse` | no pulse | 50.3% | no pulse |
 | rising and falling full scale | `line_pulse` | 1.855 and 1.699 ns | 1.954 and 1.966 ns | not measured |
 | main line power, code 127 | `line_pulse` | 3.88 mW | 3.16 mW | 5.13 mW |
-| replica bias tau, 16-code step | `bias_filter` | 10.06 ns | 7.26 ns | 11.99 ns |
+| replica bias tau, 16-code step | `bias_filter` | 10.07 ns | 7.27 ns | 12.00 ns |
 | replica residual at t8 | `bias_filter` | 3.5 codes | 1.8 codes | 4.5 codes |
 | bias power | `bias_filter` | 1.16 mW | 1.58 mW | 1.10 mW |
-| main line against replicas | `main_step` | 6.27% short | 3.19% short | not measured |
+| main filter tau | `bias_filter` | 1.12 us | 0.20 us | 0.33 us |
+| hand-over kick on the main gate line | `handover` | -0.49 mV | -0.56 mV | -0.46 mV |
+| main line against replicas | `main_step` | 7.02% short | 2.52% short | no pulses after 315 ns |
 | DAC DNL and INL, no mismatch | `dac_dnl` | 0.0015 and 0.021 LSB | 0.0018 and 0.027 LSB | 0.0015 and 0.022 LSB |
 | sub-step | `dac_dnl` | 0.125 LSB | 0.124 LSB | 0.126 LSB |
 | current change of a move | `dac_dnl` | 0.0013 LSB | 0.0061 LSB | 0.0050 LSB |
@@ -111,9 +121,13 @@ when full scale misses by more than 0.3%. From the `survey` run of
 | ff, 105 C, 1.98 V | 51.1 uA | 1.571 T | 8.9 | 8.9 |
 | ff devices, MIM high, 105 C, 1.98 V | 88.2 uA | 1.064 T | 49.8 | 13.2 |
 | ss devices, MIM low, -40 C, 1.62 V | 44.0 uA | 1.733 T | 1.1 | 1.1 |
+| ff, 105 C, 1.62 V | 43.3 uA | 1.645 T | 0.34 | 0.34 |
+| ss, -40 C, 1.98 V | 85.7 uA | 1.111 T | 47.1 | 15.9 |
 
-The spread of 2.19 over all five cases uses the DAC's whole span of 2.33,
-so I_nom is only a quarter of a percent from the edge of its window.
+The spread of 2.23 over all seven cases leaves no I_nom that keeps 4 codes
+at the specification's corners and 1 code at every crossing: the bounds
+are 71.52 uA from ss and 70.73 uA from ff at 1.62 V, and I_nom is 71.4 uA.
+A DAC span reaching down to about 0.58 I_nom would restore the window.
 
 ## Linearity
 
@@ -123,8 +137,9 @@ falling, with isolated edges at the DAC code where full scale is nearest
 127/128 of the period. DNL is the worst carry step, and INL the worse of
 the line built from the bit weights at all 128 codes and the measured codes
 themselves, both against an endpoint fit. The weights must predict the
-spaced codes within 0.2 LSB. From `signoff sim` runs of 2026-12-20, no
-mismatch (the seeded figures are in the README's results):
+spaced codes within 0.2 LSB. From the nominal runs of the CI run of
+2026-12-20 (the same figures as `signoff sim` that day; the seeded figures
+are in the README's results):
 
 | figure | tt_27C_1v80 | ss_n40C_1v62 | ff_105C_1v98 |
 |---|---|---|---|
@@ -132,7 +147,7 @@ mismatch (the seeded figures are in the README's results):
 | INL | 1.973 LSB | 1.398 LSB | 2.183 LSB |
 | code 127 against the bit weights | 5.47 LSB | 3.88 LSB | 5.44 LSB |
 | full scale at the chosen DAC code | 2.012 ns | 1.996 ns | 2.066 ns |
-| CPU time | 271 s | 230 s | 247 s |
+| CPU time | 253 s | 272 s | 299 s |
 
 At tt the 128-code sweep (`lin_sweep`, `make lin`, same line and window
 rule) gave a DNL of 0.810 LSB (code 64, rising) and an INL of 1.963 LSB
@@ -143,7 +158,8 @@ and 112), so equal classes do not give equal steps on this line.
 
 ## Matching
 
-From `signoff sim` runs of 2026-12-20 with 10 seeds at each corner:
+From the CI run of 2026-12-20, 10 seeds at each corner (decision times
+from `signoff sim` runs without mismatch the same day):
 
 | figure | tt_27C_1v80 | ss_n40C_1v62 | ff_105C_1v98 |
 |---|---|---|---|
