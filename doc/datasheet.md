@@ -149,10 +149,10 @@ are in the README's results):
 | full scale at the chosen DAC code | 2.012 ns | 1.996 ns | 2.066 ns |
 | CPU time | 253 s | 272 s | 299 s |
 
-At tt the 128-code sweep (`lin_sweep`, `make lin`, same line and window
-rule) gave a DNL of 0.810 LSB (code 64, rising) and an INL of 1.963 LSB
-(code 62, falling) in 1055 CPU s. The carry method read 0.046 LSB lower in
-DNL and 0.011 LSB higher in INL. Within one carry class the sweep's DNL
+At tt the 128-code sweep (`lin_sweep` as `make lin` runs it, `signoff sim`
+on 2026-12-20, same line and window rule, no mismatch) gave a DNL of 0.810 LSB (code 64, rising) and an INL of 1.963 LSB
+(code 62, falling) in 1055 CPU s. The carry method on the same run read
+0.046 LSB lower in DNL and 0.011 LSB higher in INL. Within one carry class the sweep's DNL
 spread by up to 0.3 LSB (class 4: 0.21 LSB at code 16, 0.51 LSB at 48, 80
 and 112), so equal classes do not give equal steps on this line.
 
