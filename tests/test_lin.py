@@ -262,27 +262,13 @@ def run_folder(monkeypatch, tmp_path):
     return tmp_path
 
 
-def test_run_without_its_end_mark_fails(monkeypatch, run_folder):
-    monkeypatch.setattr(lin.subprocess, "run", fake_run("trim_code = 19\nspacing = 5e-9\n"))
-    with pytest.raises(RuntimeError, match="simulation failed"):
-        lin.main([])
-
-
-def test_run_with_an_error_line_fails(monkeypatch, run_folder):
-    monkeypatch.setattr(lin.subprocess, "run",
-                        fake_run("Error: RHS invalid\ntrim_code = 19\nspacing = 5e-9\nrun_done = 1\n", "0 0 0 0\n"))
-    with pytest.raises(RuntimeError, match="simulation failed"):
-        lin.main([])
-
-
-def test_run_without_waveform_fails(monkeypatch, run_folder):
-    monkeypatch.setattr(lin.subprocess, "run", fake_run("trim_code = 19\nspacing = 5e-9\nrun_done = 1\n"))
-    with pytest.raises(OSError):
-        lin.main([])
-
-
-def test_run_with_garbled_waveform_fails(monkeypatch, run_folder):
-    monkeypatch.setattr(lin.subprocess, "run",
-                        fake_run("trim_code = 19\nspacing = 5e-9\nrun_done = 1\n", "0 0\n1e-9 1.8\n"))
-    with pytest.raises(RuntimeError, match="garbled"):
+@pytest.mark.parametrize("log, waveform, error, match", [
+    ("trim_code = 19\nspacing = 5e-9\n", None, RuntimeError, "simulation failed"),
+    ("Error: RHS invalid\ntrim_code = 19\nspacing = 5e-9\nrun_done = 1\n", "0 0 0 0\n", RuntimeError, "simulation failed"),
+    ("trim_code = 19\nspacing = 5e-9\nrun_done = 1\n", None, OSError, None),
+    ("trim_code = 19\nspacing = 5e-9\nrun_done = 1\n", "0 0\n1e-9 1.8\n", RuntimeError, "garbled"),
+], ids=["no end mark", "error line", "no waveform", "garbled waveform"])
+def test_bad_run_fails(monkeypatch, run_folder, log, waveform, error, match):
+    monkeypatch.setattr(lin.subprocess, "run", fake_run(log, waveform))
+    with pytest.raises(error, match=match):
         lin.main([])
