@@ -2,6 +2,7 @@ COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/mootrim_cal_cosim.so
 RTL       := rtl/mootrim_cal_cosim.sv rtl/mootrim_cal.sv
 CONFIG    := signoff/mootrim.toml
+LINE_CONFIG := signoff/line.toml
 LONG      := benches/long.toml
 CORNER    ?= tt_27C_1v80
 CORNERS   := tt_27C_1v80 ss_n40C_1v62 ff_105C_1v98
@@ -23,7 +24,7 @@ $(COSIM_LIB): $(RTL)
 	mv $(COSIM_DIR)/.so $@
 
 # MAIN JOB
-sim: all
+sim: all extracted
 	signoff sim $(CONFIG) whole --corner $(CORNER)
 
 # TESTS
@@ -32,17 +33,25 @@ test: pytest signoff
 pytest: all
 	python3 -m pytest -q tests
 
-signoff: all
-	signoff run $(CONFIG)
+# Both configurations run even when the first fails.
+signoff: all extracted
+	status=0; \
+	signoff run $(LINE_CONFIG) || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	exit $$status
 
 # BLOCK BENCHES
-# No locked row reads them, so signoff run leaves them out; they back the
-# budgets of the design review.
-BLOCK_BENCHES := stage_dc stage_units bias_filter handover dac_step dac_dnl dac_settle jitter rx launch arbiter driver
+# Each block's short bench at the three corners, one run at a time. The
+# first two read the starving devices' operating points by their schematic
+# names, so they run on the schematic.
+SCHEMATIC_BENCHES := stage_dc stage_units
+BLOCK_BENCHES := bias_filter handover dac_step dac_dnl dac_settle jitter rx launch arbiter driver
 
-blocks: all
-	for bench in $(BLOCK_BENCHES); do for corner in $(CORNERS); do \
-		signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; done
+blocks: all extracted
+	for corner in $(CORNERS); do \
+		for bench in $(SCHEMATIC_BENCHES); do signoff sim $(CONFIG) $$bench --corner $$corner --schematic || exit 1; done; \
+		for bench in $(BLOCK_BENCHES); do signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; \
+	done
 
 # CROSSED CORNERS
 # Each block's short bench once at the crossings of supply, temperature,
@@ -51,7 +60,7 @@ CROSS       := benches/cross.toml
 CROSS_CORNERS := ss_n40C_1v98 ff_105C_1v62 ff_105C_1v98_mim_high ss_n40C_1v62_mim_low
 CROSS_BENCHES := line_pulse bias_filter dac_step dac_dnl rx launch arbiter driver jitter
 
-cross: all
+cross: all extracted
 	status=0; for bench in $(CROSS_BENCHES); do for corner in $(CROSS_CORNERS); do \
 		signoff sim $(CROSS) $$bench --corner $$corner --out build/cross/$${corner}_$$bench || status=1; \
 	done; done; exit $$status
@@ -61,11 +70,37 @@ cross: all
 # sweep runs here at tt beside the carry-class bench on the same line, which
 # CI runs with mismatch. Without --samples 0 the dnl_fast row's samples run
 # too.
-lin: all
+lin: all extracted
 	signoff sim $(LONG) lin_sweep lin --corner tt_27C_1v80 --samples 0 -j 2
 
-sweep: all
+sweep: all extracted
 	signoff sim $(CONFIG) survey --corner tt_27C_1v80
+
+# LAYOUT
+# Magic draws the line from the kit's device generators; KLayout renders the
+# top view for the documents.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LINE_GDS := build/layout/mootrim_line.gds
+
+.PHONY: layout
+layout:
+	mkdir -p build/layout
+	rm -f $(LINE_GDS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mootrim_line.tcl < /dev/null > build/layout/magic.log 2>&1
+	test -s $(LINE_GDS) || { cat build/layout/magic.log; exit 1; }
+	$${PYTHON_EXE:-python3} layout/plot.py $(LINE_GDS) doc/line_layout.png
+
+# EXTRACTION
+# Magic's extraction through signoff, then each transistor's fingers merged
+# into copies for simulation. line_netlist is emptied so that signoff
+# extracts before the merged netlist exists.
+LINE_NETLIST := build/layout/mootrim_line.merged.spice
+
+.PHONY: extracted
+extracted: layout
+	signoff extract $(LINE_CONFIG) mootrim_line -D line_netlist= > build/layout/extract.log 2>&1 \
+		|| { cat build/layout/extract.log; exit 1; }
+	python3 layout/merge_fingers.py build/extracted/mootrim_line.spice $(LINE_NETLIST)
 
 clean:
 	rm -rf build

@@ -14,7 +14,7 @@ rtrack track_src track 1k
 * Each line starts at its lock current from the survey and steps up by 16
 * codes at 30 ns. The replica pair takes twice the current. The capacitors
 * stand for the DAC outputs and their wires.
-.param ilock={vdd < 1.7 ? 96.5u : vdd > 1.9 ? 51.1u : 61.3u}
+.param ilock={vdd < 1.7 ? 108.2u : vdd > 1.9 ? 52.8u : 66.4u}
 .param inom=73u
 .param istep={16*0.8*inom/63}
 irep irep 0 pwl(0 {2*ilock} 30n {2*ilock} 30.1n {2*(ilock+istep)})

@@ -7,7 +7,7 @@ rtrack track_src track 1k
 
 * LOCK CURRENT
 * From the survey, as in bias_filter.
-.param ilock={vdd < 1.7 ? 96.5u : vdd > 1.9 ? 51.1u : 61.3u}
+.param ilock={vdd < 1.7 ? 108.2u : vdd > 1.9 ? 52.8u : 66.4u}
 imain imain 0 {ilock}
 cimain imain 0 30f
 

@@ -1,7 +1,7 @@
 mootrim random jitter estimate at code 127
 
 * Lock current of the DAC at each corner, from the survey
-.param ilock = {vdd < 1.7 ? 96.5u : vdd > 1.9 ? 51.1u : 61.3u}
+.param ilock = {vdd < 1.7 ? 108.2u : vdd > 1.9 ? 52.8u : 66.4u}
 
 * SUPPLIES AND INPUT
 vdd vdd 0 {vdd}

@@ -32,6 +32,13 @@ SPACING_GAIN = 1.15
 SPACING_MARGIN = 0.4e-9
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
+# Lock currents of one line from the survey, as line_pulse takes them. The
+# bias block hands its PMOS gate-line diode 1.375 times its input current
+# (a quarter copied, then 5.5 times), and the fixed bench feeds that diode
+# directly.
+LOCK_CURRENT = {"tt": 66.4e-6, "ss": 108.2e-6, "ff": 52.8e-6}
+DIODE_GAIN = 1.375
+
 
 # EDGE SCHEDULE
 
@@ -113,7 +120,7 @@ def mos(name, drain, gate, source, bulk, model, width, length, reason):
             f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g} $ {reason}")
 
 
-def deck(env, windows):
+def deck(env, windows, fixed=False):
     vdd = env["vdd"]
     half = vdd / 2
     firsts = np.cumsum([0] + [count for _, count in windows[:-1]])
@@ -131,23 +138,13 @@ def deck(env, windows):
         f"* trtol={TRIM_TRTOL}, about 4 ps, which is 0.2% of full scale.",
         f".option klu trtol={TRTOL} noinit",
         "",
-        "* SUPPLIES AND REFERENCE",
+        "* SUPPLIES",
         f"vdd vdd 0 {vdd}",
         f"vddb vddb 0 {vdd}",
-        "iref vdd iref 20u",
         "",
-        "* DAC CODE",
     ]
-    for bit in range(6):
-        lines.append(f"vdac{bit} dac{bit}_source 0 0")
-        lines.append(f"rdac{bit} dac{bit}_source dac{bit} 1k")
-    lines += [
-        "xdac iref dac0 dac1 dac2 dac3 dac4 dac5 0 0 0 0 imain irep vdd 0 mootrim_dac",
-        "xbias imain 0 pg ng vddb 0 mootrim_bias",
-        "rrep irep vdd 5k",
-        "",
-        "* LINE CODE",
-    ]
+    lines += fixed_bias(env["lock_current"]) if fixed else dac_bias()
+    lines += ["", "* LINE CODE"]
     for bit in range(7):
         points = [("0", vdd if windows[0][0] >> bit & 1 else 0.0)]
         for (code, _), (previous, _), first in zip(windows[1:], windows[:-1], firsts[1:]):
@@ -185,9 +182,34 @@ def deck(env, windows):
         "set num_threads=1",
         "save v(line_in) v(line_out)",
     ]
-    lines += control(windows, half)
+    lines += control(windows, half, fixed)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def dac_bias():
+    lines = ["* DAC AND BIAS", "iref vdd iref 20u"]
+    for bit in range(6):
+        lines.append(f"vdac{bit} dac{bit}_source 0 0")
+        lines.append(f"rdac{bit} dac{bit}_source dac{bit} 1k")
+    return lines + [
+        "xdac iref dac0 dac1 dac2 dac3 dac4 dac5 0 0 0 0 imain irep vdd 0 mootrim_dac",
+        "xbias imain 0 pg ng vddb 0 mootrim_bias",
+        "rrep irep vdd 5k",
+    ]
+
+
+def fixed_bias(current):
+    """Gate lines from a bench current through the bias block's output mirrors."""
+    return [
+        "* FIXED BIAS",
+        f"iref vddb ref {DIODE_GAIN * current:.6e}",
+        mos("xref", "ref", "ref", "0", "0", "nfet_01v8", 4, 2, "bench mirror, long for a flat output"),
+        mos("xsink", "pg", "ref", "0", "0", "nfet_01v8", 4, 2, "sinks the PMOS gate-line diode current"),
+        mos("xpd", "pg", "pg", "vddb", "vddb", "pfet_01v8", 37.5, 0.3, "1:4 to the starving PMOS, as in the bias block"),
+        mos("xnp", "ng", "pg", "vddb", "vddb", "pfet_01v8", 18.75, 0.3, "half the PMOS line's current"),
+        mos("xnd", "ng", "ng", "0", "0", "nfet_01v8", 2.5, 0.3, "1:8 to the starving NMOS"),
+    ]
 
 
 def dac_lines(code_variable):
@@ -205,7 +227,7 @@ def clamp(name):
     return [f"if {name} lt 0", f"  let {name} = 0", "end", f"if {name} gt 63", f"  let {name} = 63", "end"]
 
 
-def control(windows, half):
+def control(windows, half, fixed=False):
     """Trim search on the first two windows, then every window at the chosen DAC code.
 
     Full scale goes nearly as one over the DAC current, which is linear in
@@ -227,7 +249,7 @@ def control(windows, half):
         return (f"meas tran {name} trig v(line_in) val={half} {edge}={number} "
                 f"targ v(line_out) val={half} {edge}={number}")
 
-    trial = ["let vdd_level = $vdd_level", f"option trtol={TRIM_TRTOL}"] + dac_lines("trial") + [
+    trial = ["let vdd_level = $vdd_level", f"option trtol={TRIM_TRTOL}"] + ([] if fixed else dac_lines("trial")) + [
         f"tran 10p {trim_stop + 0.2e-9:.6e} 0 100p",
         meas("rise_full", "rise", full_edges["rise"]),
         meas("fall_full", "fall", full_edges["fall"]),
@@ -237,17 +259,28 @@ def control(windows, half):
         "let zero = (fall_zero + rise_zero) / 2",
         "set full = \"$&full\"",
         "set zero = \"$&zero\"",
-        "echo trial_code = $trial",
+    ] + ([] if fixed else ["echo trial_code = $trial"]) + [
         "echo trial_full = $full",
         "echo trial_zero = $zero",
     ]
 
+    start = [f"set vdd_level = {2 * half}", ""]
+    if fixed:
+        search = ["* SPACING", "set trial = 0"] + trial + [
+            "set full_code = $full",
+            "set zero_code = $zero",
+        ]
+    else:
+        search = trim_search(trial)
+    return start + search + all_windows(total, fixed)
+
+
+def trim_search(trial):
+    """Code of the DAC whose full scale lies nearest the target."""
     def nested(body, depth):
         return ["  " * depth + line for line in body]
 
     return [
-        f"set vdd_level = {2 * half}",
-        "",
         "* TWO POINTS",
         f"set trial = {TRIM_LOW}",
     ] + trial + [
@@ -297,6 +330,12 @@ def control(windows, half):
         "end",
         "echo trim_code = $code",
         "echo trim_full = $full_code",
+    ]
+
+
+def all_windows(total, fixed):
+    """Every window at the chosen DAC code, or at the fixed bias."""
+    return [
         "",
         "* ALL WINDOWS",
         f"let spacing = {SPACING_GAIN} * ($zero_code + $full_code) + {SPACING_MARGIN:.6e}",
@@ -307,9 +346,7 @@ def control(windows, half):
         "alterparam spacing = $spacing",
         "reset",
         f"option trtol={TRTOL}",
-        "set trial = $code",
-        "let vdd_level = $vdd_level",
-    ] + dac_lines("trial") + [
+    ] + ([] if fixed else ["set trial = $code", "let vdd_level = $vdd_level"] + dac_lines("trial")) + [
         "tran 10p $stop 0 100p",
         "wrdata lin_waveform.txt v(line_in) v(line_out)",
         "echo run_done = 1",
@@ -434,14 +471,17 @@ def sweep_figures(rise, fall):
 
 def environment():
     try:
-        return {
+        env = {
             "header": os.environ["SIGNOFF_HEADER"],
             "netlist": os.environ["SIGNOFF_NETLIST"],
             "folder": Path(os.environ["SIGNOFF_DIR"]),
             "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "process": os.environ["SIGNOFF_PROCESS"],
         }
     except KeyError as missing:
         raise RuntimeError(f"{missing} is not set; run through signoff")
+    env["lock_current"] = LOCK_CURRENT.get(env["process"])
+    return env
 
 
 def load_cell(folder):
@@ -458,17 +498,21 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="lin")
     parser.add_argument("--sweep", action="store_true", help="all 128 codes instead of the carry classes")
     parser.add_argument("--settle", type=int, default=0, help="unmeasured edges added to every window")
+    parser.add_argument("--fixed", action="store_true",
+                        help="the line alone at the corner's lock current, with no DAC and no search")
     arguments = parser.parse_args(argv)
     sweep = arguments.sweep
     if arguments.settle < 0:
         raise RuntimeError("--settle must not be negative")
 
     env = environment()
+    if arguments.fixed and env["lock_current"] is None:
+        raise RuntimeError(f"no lock current for process {env['process']}")
     folder = env["folder"]
     folder.mkdir(parents=True, exist_ok=True)
     load_cell(folder)
     windows = schedule(sweep_plan() if sweep else carry_plan(), arguments.settle)
-    (folder / "lin.sp").write_text(deck(env, windows))
+    (folder / "lin.sp").write_text(deck(env, windows, arguments.fixed))
 
     with open(folder / "lin.log", "w") as log_file:
         result = subprocess.run(["ngspice", "-b", "lin.sp"], cwd=folder, stdout=log_file,
@@ -477,7 +521,7 @@ def main(argv=None):
     found = figures(log)
     if result.returncode != 0 or "run_done" not in found or re.search(r"^\s*error", log, re.I | re.M):
         raise RuntimeError(f"simulation failed, see {folder / 'lin.log'}")
-    for name in ("trim_code", "spacing"):
+    for name in ("spacing",) if arguments.fixed else ("trim_code", "spacing"):
         if name not in found or not np.isfinite(found[name]):
             raise RuntimeError(f"{name} missing from the log")
 
@@ -495,7 +539,10 @@ def main(argv=None):
     lines = sweep_figures(rise, fall) if sweep else carry_figures(rise, fall)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     full = (rise[FULL_CODE] - rise[0] + fall[FULL_CODE] - fall[0]) / 2
-    print(f"trim_code = {int(found['trim_code'])}")
+    if arguments.fixed:
+        print(f"bias_ua = {env['lock_current'] * 1e6:.2f}")
+    else:
+        print(f"trim_code = {int(found['trim_code'])}")
     print(f"fs_ns = {full * 1e9:.4f}")
     print(f"fs_error_pct = {(full / TARGET - 1) * 100:.2f}")
     print(f"d0_ns = {(rise[0] + fall[0]) / 2 * 1e9:.4f}")

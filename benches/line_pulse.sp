@@ -25,7 +25,7 @@ rzero clk_src clk_zero 50
 * BIAS CURRENTS
 * Lock currents at each corner from the survey. Each bench current enters an
 * NMOS diode, and the mirror outputs sink the bias blocks' input currents.
-.param ilock={vdd < 1.7 ? 96.5u : vdd > 1.9 ? 51.1u : 61.3u}
+.param ilock={vdd < 1.7 ? 108.2u : vdd > 1.9 ? 52.8u : 66.4u}
 iref_nom vddb ref_nom {ilock}
 iref_low vddb ref_low {0.85*ilock}
 xref_nom ref_nom ref_nom 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -26,7 +26,7 @@ rc6 c6_source c6 1k
 * Each line takes the lock current of its corner from the survey. The second
 * line carries a known 20 fF on the same node, which turns the delay per unit
 * into an equivalent capacitance.
-.param ilock = {vdd < 1.7 ? 96.5u : vdd > 1.9 ? 51.1u : 61.3u}
+.param ilock = {vdd < 1.7 ? 108.2u : vdd > 1.9 ? 52.8u : 66.4u}
 ibias ibias 0 {ilock}
 xbias ibias 0 pg ng vddb 0 mootrim_bias
 xline in out c0 0 0 0 c4 c5 c6 0 0 pg ng vdd vddb 0 mootrim_line

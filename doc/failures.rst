@@ -385,6 +385,60 @@ Replica tau capped by the next launch
    on a second replica pair that is never launched and has its own supply,
    and reads 10.0 ns at tt and 12.0 ns at ff on the same files.
 
+Layout of the line
+------------------
+
+Gate pads too close (poly.2)
+   The first DRC run found the starving NMOS and starving PMOS gate pads
+   0.18 um apart where they overlapped in x, in both decks. The starving
+   PMOS moved right, and the ng and pg lines are 0.55 um apart.
+
+MIM units too close to their neighbours (capm.2b_a, capm.11)
+   At a 4.4 um tile pitch each unit's bottom plate came 0.74 um from the
+   next unit's MIM, and the cell output's metal3 ran 0.7 um above the top
+   row of bottom plates (16 errors in KLayout, 5656 marks in Magic, read
+   from their positions in Magic's DRC log). Magic wants 1.34 um, and the
+   kit's MIM cell has a 1.66 um bottom-plate extension on one side. The
+   tile is 5.1 by 3.6 um, and the output's metal3 starts above the array.
+
+Range gates far from a tap (LU.2)
+   Folding the range gates into two rows left their NMOS more than 15 um
+   from a substrate tap (42 marks in Magic). A tap strip runs under them.
+
+Metal3 spacing at the range gates and the output (met3.2)
+   The range and vddb risers ended 0.22 um apart after the gates were
+   folded, and a narrowed output riser left a 0.285 um notch against a via
+   pad. The range riser moved left and the riser kept its width.
+
+Extracted line slower than its schematic
+   At 61.3 uA and tt the extracted line's D0 is 1.92 periods against 1.24
+   on the schematic (``line_pulse``, ``signoff sim`` with and without
+   ``--schematic``), and its full scale 7.6% longer at a fixed current
+   (``line_dnl``). Each cell node carries 24 fF of wiring against the 5 fF
+   estimate: 12.2 fF to its own cell's bottom plates, of which about 8 fF
+   is the kit's MIM cell itself (0.51 fF top to bottom per unit, extracted
+   alone), 4.5 fF to ground and the rest to the neighbouring devices and
+   nodes. Each bottom plate adds about 3 fF to the off units' residual. The
+   same extracted netlist with every wiring capacitor removed gave 1.40
+   periods, so the wiring is three quarters of the increase and the drawn
+   devices the rest. The devices differ from the schematic in their
+   fingers (the starving PMOS is 20 fingers of 7.5 um, which select
+   another model bin than one 150 um device) and in their junctions; which
+   of these dominates was not run. The lock currents rose by 8% (tt) to
+   12% (ss) (``survey``), so I_nom went from 71.6 to 82.9 uA (19 reference
+   units instead of 22), and the benches run at the new lock currents. The
+   D0 and pulse rows stay pending.
+
+Extracted fingers tripled the simulation time
+   Magic extracts every finger as a transistor of its own, 1078 in the
+   line against 372 in the schematic, and ``line_pulse`` at tt took 6 min
+   14 s against 1 min 53 s on the schematic. ``make extracted`` merges
+   fingers with equal nets and sizes into copies (m and mult, which the
+   kit's mismatch scales by), and signoff simulates that netlist through
+   the ``extracted`` key. The same run took 2 min 26 s and gave a D0 of
+   1.919 against 1.909 periods on the fingers, within the bench's time
+   step.
+
 Whole-circuit benches
 ---------------------
 

@@ -65,7 +65,7 @@ xcd vdd vcas dump vss sky130_fd_pr__nfet_01v8 w=5 l=1 mult=45 m=45 ad=1.45 as=1.
 .ends mootrim_dac_out
 
 .subckt mootrim_dac iref dac0 dac1 dac2 dac3 dac4 dac5 fine0 fine1 fine2 fine3 imain irep vdd vss
-.param reference_units = 22
+.param reference_units = 19
 
 * REFERENCE
 * Every current device is a 2 by 4 um unit or a parallel group of them, and

@@ -259,6 +259,7 @@ def run_folder(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
     return tmp_path
 
 
@@ -272,3 +273,37 @@ def test_bad_run_fails(monkeypatch, run_folder, log, waveform, error, match):
     monkeypatch.setattr(lin.subprocess, "run", fake_run(log, waveform))
     with pytest.raises(error, match=match):
         lin.main([])
+
+
+# FIXED BIAS
+
+def fixed_env(process):
+    return {"header": "h.spice", "netlist": "n.spice", "vdd": 1.62, "process": process,
+            "lock_current": lin.LOCK_CURRENT[process]}
+
+
+def test_fixed_deck_feeds_the_diode_at_the_corner_current():
+    windows = lin.schedule(lin.carry_plan())
+    text = lin.deck(fixed_env("ss"), windows, fixed=True)
+    assert "mootrim_dac" not in text and "mootrim_bias" not in text
+    source = next(line for line in text.splitlines() if line.startswith("iref "))
+    assert float(source.split()[-1]) == pytest.approx(1.375 * 108.2e-6)
+    assert "alter vdac" not in text and "trim_code" not in text
+
+
+def test_searched_deck_keeps_the_dac():
+    windows = lin.schedule(lin.carry_plan())
+    text = lin.deck(fixed_env("tt"), windows)
+    assert "mootrim_dac" in text and "alter vdac0" in text and "echo trim_code" in text
+
+
+def test_fixed_unknown_process_fails(monkeypatch, run_folder):
+    monkeypatch.setenv("SIGNOFF_PROCESS", "fs")
+    with pytest.raises(RuntimeError, match="no lock current"):
+        lin.main(["--fixed"])
+
+
+def test_fixed_run_needs_no_trim_code(monkeypatch, run_folder):
+    monkeypatch.setattr(lin.subprocess, "run", fake_run("spacing = 5e-9\nrun_done = 1\n", "0 0\n1e-9 1.8\n"))
+    with pytest.raises(RuntimeError, match="garbled"):
+        lin.main(["--fixed"])

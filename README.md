@@ -85,9 +85,10 @@ the run that covers each.
 
 ## Set-up and test
 
-The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, the
-sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges
-every bench against the specification's limits. Two commands set up and build
+The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic,
+Netgen, KLayout with its Python module (under `$PYTHON_EXE`), the sky130A PDK
+under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every bench
+against the specification's limits. Two commands set up and build
 everything:
 
 ```
@@ -95,11 +96,16 @@ python3 -m pip install -r requirements.txt
 make
 ```
 
-`make test` runs the Python and logic tests, then `signoff run
-signoff/mootrim.toml`. Only a run whose last line is SIGNOFF PASS is signed
+`make test` runs the Python and logic tests, draws and extracts the line,
+then runs `signoff run signoff/line.toml` (the drawn line: DRC, LVS,
+extraction and its own linearity row) and `signoff run signoff/mootrim.toml`
+(the whole design). Only a run whose last line is SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is listed in
-`signoff/pending`, which CI prints. `make sim` runs the main job, `whole` at
-the typical corner. `make blocks` runs every block bench at the three
+`signoff/pending`, which CI prints. `make layout` draws the line
+in Magic and writes its GDS under `build/layout/` and `doc/line_layout.png`,
+and `make extracted` extracts it and merges each transistor's fingers into
+copies for simulation. `make sim` runs the main job, `whole` at the typical
+corner. `make blocks` runs every block bench at the three
 corners, `make lin` the 128-code sweep beside the carry-class `lin` at tt,
 `make cross` every block's short bench at the crossed corners, and `make
 sweep` the survey. These are too long for CI or read by no row, so their
@@ -128,9 +134,11 @@ needs about three times as long.
 | `lin` | carry classes, codes 0 and 127 and eight spaced codes at each sample's lock current, 10 seeds and nominal | yes | 3 to 5 CPU min a sample, 3.8 on average |
 | `bias_match` | main line against the replica pair at one DAC code, 10 seeds and nominal | yes | about 2 CPU min a sample |
 | `arbiter` | offset search with the line-output buffers, decision time, 10 seeds and nominal | yes | under 1 CPU min a sample |
+| `dac_dnl` | DAC transfer over every code and sub-step, 10 seeds and nominal | yes | about 1.5 CPU min a sample |
+| `line_dnl` | `lin` on the line alone at the corner's lock current, through a bench mirror (`signoff/line.toml`), 10 seeds at tt and nominal | yes | about 2.5 CPU min a sample |
 | `lin_sweep` | all 128 codes at tt, beside `lin` on the same line | no, `make lin` | about 17 CPU min |
 | `handover` | main bias alone, kick of the filter hand-over when `track` rises | no, `make blocks` | seconds |
-| `stage_dc`, `stage_units`, `dac_dnl`, `dac_settle` | line and DAC budgets | no, `make blocks` | 0.1 to 5 CPU min a corner |
+| `stage_dc`, `stage_units`, `dac_settle` | line and DAC budgets (the first two on the schematic) | no, `make blocks` | 0.1 to 5 CPU min a corner |
 | `rx`, `launch`, `driver` | receiver, sequencer, output edge | no, `make blocks` | 0.1 to 2.5 CPU min a corner |
 | crossed corners | each block's short bench at four crossings (`benches/cross.toml`) | no, `make cross` | about 40 CPU min |
 
@@ -139,6 +147,7 @@ needs about three times as long.
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit a block, and the top `mootrim` |
+| `layout/` | the line's Magic script, its picture and the finger merge |
 | `rtl/` | calibration logic and its d_cosim wrapper |
 | `benches/` | ngspice decks and the scripts of the command benches |
 | `mootrim/` | measurement code used by the benches' scripts |

@@ -223,6 +223,61 @@ adds 0.32 ps (PMOS) or 0.22 ps (NMOS), and the 16 stages 1.09 ps. The
 bench prints 1.32 ps, within 20%. Most of the difference is the NMOS
 flicker noise, still 13.8 pA/sqrt(Hz) at 100 MHz.
 
+## Layout of the line
+
+The delay line is drawn by `layout/mootrim_line.tcl`, which `make layout`
+runs in Magic with the kit's rc file. The script places the kit's generated
+devices and draws every wire itself as straight metal. The line is 373.4 by
+36.0 um (13,453 um², `mootrim_line.area_um2` of `signoff run
+signoff/line.toml`).
+
+![Top view of mootrim_line](line_layout.png)
+
+The picture is drawn by `layout/plot.py` with KLayout's Python module from
+the GDS of `make layout`, which also writes it.
+
+The 16 cells stand side by side at a 20.4 um pitch, with the range gates on
+the left and the output buffer on the right. Each cell holds, from the
+bottom up, the 16 bit lines on metal1, its 4 by 4 array of MIM units with
+each unit's switch beside it, the metal4 bar of its node, the NMOS row, the
+ng and pg lines, and the PMOS in an n-well. The starving PMOS is 20
+fingers of 7.5 um and each unit switch two fingers. Every cell has the same
+unit map, in which the bit-6 and bit-5 groups of unit A and of unit B are
+each centred on the array, and bit 4 and the low bit take point-symmetric
+pairs of A and B:
+
+| row | column 0 | column 1 | column 2 | column 3 |
+|---|---|---|---|---|
+| 3 | 4A | low A | 6B | 6A |
+| 2 | 5A | 5B | 6A | 6B |
+| 1 | 6B | 6A | 5B | 5A |
+| 0 | 6A | 6B | low B | 4B |
+
+`signoff run signoff/line.toml` finds no error in the kit's KLayout deck or
+in Magic's full rules (antenna and density rules are not run), and Magic's
+extraction matches the schematic in netgen (628 devices, 16 ports). The
+extraction holds capacitance only, 3.16 pF of wiring in all. Each cell node
+carries about 24 fF, of which 12 fF couples to its own cell's bottom plates
+(about 8 fF from the kit's MIM cell itself), and each bottom plate about
+3 fF. The pg line carries 213 fF, ng 83 fF and the gated bit lines 90 to
+251 fF. The schematic had 5 fF on a node.
+
+Every bench that includes the line simulates this extraction, with each
+transistor's fingers merged into copies (`make extracted`,
+`layout/merge_fingers.py`), which runs 2.5 times faster than the fingers
+and gave the same D0 within 0.5% (`line_pulse` at tt). The extracted line
+is slower than its schematic. At 61.3 uA and tt its D0 is 1.92 periods
+against 1.24, and its full scale 7.6% longer (`line_pulse` and `line_dnl`
+through `signoff sim`, with and without `--schematic`, 2026-12-20). Three
+quarters of that is wiring: with every wiring capacitor removed the
+extraction gave 1.40 periods. The lock currents rose accordingly, so I_nom
+was raised to 82.9 uA.
+
+`stage_dc` and `stage_units` read device operating points by their
+schematic names and still run on the schematic (`make blocks`), so the unit
+switch's lag with the extracted bottom plates, about 3 fF more on each, was
+not measured. On the schematic it is 2.98 ps at ss against 3 ps.
+
 ## Known limitations
 
 These are open and are listed in `signoff/pending` where a row depends on
