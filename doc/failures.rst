@@ -425,7 +425,7 @@ Extracted line slower than its schematic
    fingers (the starving PMOS is 20 fingers of 7.5 um, which select
    another model bin than one 150 um device) and in their junctions; which
    of these dominates was not run. The lock currents rose by 8% (tt) to
-   12% (ss) (``survey``), so I_nom went from 71.6 to 82.9 uA (19 reference
+   12% (ss) (``survey``), so I_nom went from 71.4 to 82.7 uA (19 reference
    units instead of 22), and the benches run at the new lock currents. The
    D0 and pulse rows stay pending.
 
@@ -438,6 +438,22 @@ Extracted fingers tripled the simulation time
    the ``extracted`` key. The same run took 2 min 26 s and gave a D0 of
    1.919 against 1.909 periods on the fingers, within the bench's time
    step.
+
+Timestep too small on the extracted line
+   Two runs of the CI run of 2026-12-20 on the extracted line stopped with
+   "timestep too small": the first transient of ``bias_filter`` at tt at
+   100 ns (on the track source's branch) and the last transient of ``lin``
+   in the tenth sample at ff at 206 ns (on the input source's branch). Both
+   are at a source edge. Neither happened on the schematic. The cause was
+   not run down and the benches were not changed, so both rows miss those
+   runs.
+
+``main_step`` stopped at its time limit
+   On the extracted line ``main_step`` ran past the 30 minutes that its
+   bench allows at every corner of the CI run of 2026-12-20 and was
+   stopped, so the row has no figure. It took 24 to 28 minutes on the
+   schematic, and the whole-circuit runs took 70 to 80% longer on the
+   extracted line. The limit was not raised in that run.
 
 Whole-circuit benches
 ---------------------

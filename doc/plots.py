@@ -44,7 +44,7 @@ def main(fast, slow, vdd):
     axis.set_ylim(0, 63)
     axis.grid(alpha=0.3)
     axis.legend(loc="lower right", fontsize=8)
-    axis.set_title("Calibration from reset, tt_27C_1v80, schematic", fontsize=9)
+    axis.set_title("Calibration from reset, tt_27C_1v80, extracted line", fontsize=9)
     figure.tight_layout()
     figure.savefig(HERE / "lock_tt.png")
 

@@ -34,52 +34,66 @@ low impedance.
 
 ## Results
 
-The figures are from `signoff run signoff/mootrim.toml` in a fresh clone on
-2026-12-20 (the CI command, which took 72 minutes and ended SIGNOFF OPEN:
-every failing row is on the pending list), on schematic transistors with
-estimated wire loads. Rows with mismatch give the worst of 10 seeded
-samples, or the sigma of the 10 where the row says so. No block is drawn
-yet, so there is no extracted figure, and the real-number model is not
-built yet.
+The line is drawn, and every bench that includes it simulates its
+extraction. The figures are from `signoff run signoff/mootrim.toml` and
+`signoff run signoff/line.toml` in a fresh clone on 2026-12-20 (the CI
+command, which ended SIGNOFF OPEN for both: every failing row is on the
+pending list). Each cell gives the extracted figure first and, in brackets,
+the schematic figure of the CI run of commit 92b9158, before the line was
+drawn (estimated wire loads, I_nom 71.4 uA). The other blocks are not
+drawn and keep their estimated wire loads. Rows with mismatch give the
+worst of 10 seeded samples, or the sigma of the 10 where the row says so.
+The real-number model is not built yet.
 
 | row | limit | tt_27C_1v80 | ss_n40C_1v62 | ff_105C_1v98 | status |
 |---|---|---|---|---|---|
-| full scale, fast (ns) | 1.945 to 2.024 | 1.914 | 1.939 | no pulses after 203 ns | pending |
-| settling, fast (cycles) | 80 | not shown | not shown | not shown | pending |
-| output edge 20 to 80% (ps) | 80 | 26.7 | 35.0 | no pulses | pending |
-| power at code 127 (mW) | 7, tt only | 6.67 | | | met |
-| carry DNL, whole circuit (LSB) | 0.8, tt only | 5.20 | | | pending |
-| lock margin (codes) | at least 1 | 17 | 5 | 7 | met |
-| code wander after lock (codes) | 1 | 2 | 1 | 0 | pending |
-| bias and DAC power (mW, own row) | 1.5, tt only | 1.47 | | | met |
-| replicas' long minus short at the final code (% of T) | printed | 101.8 | 99.9 | 100.2 | printed |
-| full scale, slow (ns) | 3.889 to 4.048 | 3.961 | 4.028 | 4.019 | met |
-| settling, slow (cycles) | 80 | 62.4 | not shown | not shown | pending |
-| DNL, fast, 10 samples (LSB) | 0.8 | 0.85 | 0.63 | 1.38 | pending |
-| INL, fast (LSB) | 1.5 | 1.97 | 1.40 | 2.18 | pending |
-| bit weights against spaced codes, 10 samples (LSB, own row) | 0.2 | 5.64 | 4.16 | 5.77 | pending |
-| lock at the crossed corners (codes, own row) | at least 1 | 0.34 | | | pending |
-| jitter at code 127, .noise estimate (ps, stretch) | 0.5 | 7.13 | 6.00 | 8.22 | printed |
-| replica bias tau (ns, own row) | 1.5 | 10.07 | 7.27 | 12.00 | pending |
-| replica residual at t8 (codes, own row) | 0.25 | 6.67 | 5.78 | 12.70 | pending |
-| lost pulses at 0.85 times the lock current (own row) | 0 | 8 | 0 | 8 | pending |
-| D0 (periods, own row) | 1.3 | 1.332 | 1.225 | 1.561 | pending |
-| starved-node ramp (ns, own row) | 0.6 | 0.671 | 0.507 | not settled | pending |
-| rising against falling full scale (%, own row) | 1 | 8.79 | 0.62 | not measured | pending |
-| main line against replicas (%, own row) | 0.3 | 7.02 | 2.52 | no pulses | pending |
-| main line against replicas, sigma of 10 samples (%, stretch) | 0.5 | 4.28 | 2.94 | 5.22 | printed |
-| replicas' error from unequal lines, sigma of 10 samples (%, stretch) | 0.5 | 0.67 | 0.51 | 1.00 | printed |
-| arbiter offset, 10 samples (ps, own row) | 4 | 4.87 | 10.25 | 3.74 | pending |
+| full scale, fast (ns) | 1.945 to 2.024 | no clock (1.914) | no clock (1.939) | no clock (no pulses) | pending |
+| settling, fast (cycles) | 80 | not shown (not shown) | not shown (not shown) | not shown (not shown) | pending |
+| output edge 20 to 80% (ps) | 80 | no clock (26.7) | no clock (35.0) | no clock (no pulses) | pending |
+| power at code 127 (mW) | 7, tt only | no clock (6.67) | | | pending |
+| carry DNL, whole circuit (LSB) | 0.8, tt only | no clock (5.20) | | | pending |
+| lock margin (codes) | at least 1 | 14 (17) | 8 (5) | 2 (7) | met |
+| code wander after lock (codes) | 1 | 1 (2) | 1 (1) | 1 (0) | met |
+| bias and DAC power (mW, own row) | 1.5, tt only | no clock (1.47) | | | pending |
+| replicas' long minus short at the final code (% of T) | printed | 100.2 (101.8) | 99.95 (99.9) | not measured (100.2) | printed |
+| full scale, slow (ns) | 3.889 to 4.048 | 3.989 (3.961) | 3.966 (4.028) | 3.928 (4.019) | met |
+| settling, slow (cycles) | 80 | not shown (62.4) | 62.5 (not shown) | 62.4 (not shown) | pending |
+| DNL, fast, 10 samples (LSB) | 0.8 | 0.95 (0.85) | 0.89 (0.63) | 1.33, tenth sample failed (1.38) | pending |
+| INL, fast (LSB) | 1.5 | 1.51 (1.97) | 0.98 (1.40) | 1.87 (2.18) | pending |
+| bit weights against spaced codes, 10 samples (LSB, own row) | 0.2 | 3.91 (5.64) | 2.53 (4.16) | 4.02, nine samples (5.77) | pending |
+| DNL of the drawn line alone, 10 samples at tt (LSB, `signoff/line.toml`) | 0.8 | 0.91 | | | pending |
+| lock at the crossed corners (codes, own row) | at least 1 | -4.1 (0.34) | | | pending |
+| jitter at code 127, .noise estimate (ps, stretch) | 0.5 | 8.17 (7.13) | 6.65 (6.00) | 9.78 (8.22) | printed |
+| replica bias tau (ns, own row) | 1.5 | run stopped (10.07) | 7.24 (7.27) | 12.38 (12.00) | pending |
+| replica residual at t8 (codes, own row) | 0.25 | 7.02 (6.67) | 5.14 (5.78) | 8.85 (12.70) | pending |
+| lost pulses at 0.85 times the lock current (own row) | 0 | 8 (8) | 1 (0) | 8 (8) | pending |
+| output duty at 0.85 times the lock current (%, own row) | 45 to 55 | no pulse (no pulse) | 15.2 (50.3) | no pulse (no pulse) | pending |
+| D0 (periods, own row) | 1.3 | 1.821 (1.332) | 1.662 (1.225) | 2.102 (1.561) | pending |
+| starved-node ramp (ns, own row) | 0.6 | no pulse (0.671) | 0.545 (0.507) | no pulse (not settled) | pending |
+| rising against falling full scale (%, own row) | 1 | no pulse (8.79) | 3.07 (0.62) | no pulse (not measured) | pending |
+| main line against replicas (%, own row) | 0.3 | time-out (7.02) | time-out (2.52) | time-out (no pulses) | pending |
+| DAC DNL, 10 samples (LSB, own row) | 0.5 | 0.24 | 0.27 | 0.21 | met |
+| main line against replicas, sigma of 10 samples (%, stretch) | 0.5 | 3.88 (4.28) | 2.88 (2.94) | 4.53 (5.22) | printed |
+| replicas' error from unequal lines, sigma of 10 samples (%, stretch) | 0.5 | 0.60 (0.67) | 0.49 (0.51) | 0.83 (1.00) | printed |
+| arbiter offset, 10 samples (ps, own row) | 4 | 4.87 (4.87) | 10.25 (10.25) | 3.74 (3.74) | pending |
 
-The slow range locks and meets its full scale at every corner, but its
-settling is shown at tt only. In the fast range the line is the limit. At
-500 MHz and code 127 the main line stops passing pulses at ff and loses
-pulses at 0.85 times the lock current at tt, it runs 2.5 to 7% short of the
-replicas where it works, and the replica bias settles with a tau of 7 to
-12 ns, so the search decides on a stale bias. The line's units do not add,
-so its INL is about 2 LSB at tt and ff. The power at tt is 6.67 mW:
-3.84 mW main line, 0.83 mW replicas, 1.47 mW bias and DAC, 0.53 mW the
-rest. `doc/datasheet.md` lists these limitations, `doc/failures.rst` the
+"No clock" means that the main line passed no measurable clock at code
+127, so the clock-path figures, the power and the carry DNL have no window
+to come from: at tt and ff the extracted main line stops passing pulses
+after 203 and 171 ns, and at ss the first pulses after reset are lost, so
+the rig's marker never reaches the output (`whole`). The lock margin and
+code wander come from the loop, which locks at every corner.
+
+The slow range locks and meets its full scale at every corner on the
+extracted line, and settles within 63 cycles at ss and ff; at tt the
+code-127 delay still moved by 0.34% over the run, so no settling figure is
+shown. The fast range does not work. The drawn line is slower than its
+schematic, because each node carries about 24 fF of wiring against the
+5 fF estimate, and its D0 at the lock current is 1.83 periods at tt, 1.65
+at ss and 2.19 at ff (`survey`). At 500 MHz and code 127 the main line then
+stops passing pulses, and the replica bias settles with a tau far above
+1.5 ns, so the search decides on a stale bias. The line's units do not
+add, so its INL is about 2 LSB. `doc/datasheet.md` lists these limitations, `doc/failures.rst` the
 failures met on the way, and `doc/design_review.rst` the review faults with
 the run that covers each.
 
@@ -116,26 +130,27 @@ results are recorded in the datasheet.
 Every bench runs at the three corners of the specification (tt_27C_1v80,
 ss_n40C_1v62, ff_105C_1v98) unless the table says otherwise. The times are
 the wall time of each ngspice run (one thread) in the CI run named above, on
-an 8-core machine where up to eight ran at once; the whole of `signoff run`
-took 72 minutes. `main_step` started only after 44 minutes, once `lin` had
-shared the first wave with the whole-circuit runs. A machine with two cores
-needs about three times as long.
+an 8-core machine where up to eight ran at once; `signoff run
+signoff/line.toml` took about 11 minutes and `signoff run signoff/mootrim.toml`
+about 2 hours 25 minutes. The extracted line made every run that includes it slower
+than on the schematic (the whole-circuit runs by 70 to 80%). A machine with
+two cores needs about three times as long.
 
 | bench | what it runs | in CI | time |
 |---|---|---|---|
-| `whole` | whole circuit, fast range, logic in d_cosim, 265 periods | yes | 32 to 36 min a corner |
-| `whole_slow` | whole circuit, slow range, 150 periods | yes | 28 to 30 min a corner |
-| `main_step` | main line after a code step against the replica pair | yes | 24 to 28 min a corner |
-| `line_pulse` | one line at 500 MHz, code 127, 1.0 and 0.85 times the lock current | yes | 1 min a corner |
-| `bias_filter` | replica bias step and main filter | yes | 3 to 4 min a corner |
-| `dac_step` | DAC write into the three lines, replica residual at t8 | yes | 2 min a corner |
-| `survey` | replica pair at fixed bias, seven corner combinations | yes, once | about 9 min |
-| `jitter` | `.noise` estimate at code 127 | yes | under 1 min a corner |
-| `lin` | carry classes, codes 0 and 127 and eight spaced codes at each sample's lock current, 10 seeds and nominal | yes | 3 to 5 CPU min a sample, 3.8 on average |
+| `whole` | whole circuit, fast range, logic in d_cosim, 265 periods | yes | 57 to 63 min a corner |
+| `whole_slow` | whole circuit, slow range, 150 periods | yes | 50 to 53 min a corner |
+| `main_step` | main line after a code step against the replica pair | yes | over its 30-minute limit on the extracted line |
+| `line_pulse` | one line at 500 MHz, code 127, 1.0 and 0.85 times the lock current | yes | about 4 min a corner |
+| `bias_filter` | replica bias step and main filter | yes | about 10 min a corner |
+| `dac_step` | DAC write into the three lines, replica residual at t8 | yes | about 5 min a corner |
+| `survey` | replica pair at fixed bias, seven corner combinations | yes, once | about 19 min |
+| `jitter` | `.noise` estimate at code 127 | yes | about 1 min a corner |
+| `lin` | carry classes, codes 0 and 127 and eight spaced codes at each sample's lock current, 10 seeds and nominal | yes | 5 to 9 CPU min a sample, 7 on average |
 | `bias_match` | main line against the replica pair at one DAC code, 10 seeds and nominal | yes | about 2 CPU min a sample |
 | `arbiter` | offset search with the line-output buffers, decision time, 10 seeds and nominal | yes | under 1 CPU min a sample |
 | `dac_dnl` | DAC transfer over every code and sub-step, 10 seeds and nominal | yes | about 1.5 CPU min a sample |
-| `line_dnl` | `lin` on the line alone at the corner's lock current, through a bench mirror (`signoff/line.toml`), 10 seeds at tt and nominal | yes | about 2.5 CPU min a sample |
+| `line_dnl` | `lin` on the line alone at the corner's lock current, through a bench mirror (`signoff/line.toml`), 10 seeds at tt | yes | about 3 CPU min a sample |
 | `lin_sweep` | all 128 codes at tt, beside `lin` on the same line | no, `make lin` | about 17 CPU min |
 | `handover` | main bias alone, kick of the filter hand-over when `track` rises | no, `make blocks` | seconds |
 | `stage_dc`, `stage_units`, `dac_settle` | line and DAC budgets (the first two on the schematic) | no, `make blocks` | 0.1 to 5 CPU min a corner |

@@ -10,9 +10,13 @@ units equal one period. Full scale (code 127 minus code 0) is then 127/128 of
 the period. The main line has its own bias block, which low-passes its DAC
 current once the loop dithers.
 
-Every figure below names its source: *schematic* (transistors with estimated
-wire loads), *model* or *extracted*. No block is drawn yet, so there are no
-extracted figures, and the real-number model is not built yet.
+Every figure below names its source: *extracted* (the drawn line's
+extraction with the other blocks' schematics and their estimated wire
+loads), *schematic* (transistors with estimated wire loads throughout) or
+*model*. Only the delay line is drawn. Where a table gives both, the
+schematic figure is in brackets and comes from the CI run of commit
+92b9158, before the line was drawn, with I_nom at 71.4 uA. The real-number
+model is not built yet.
 
 ## Pins
 
@@ -53,81 +57,101 @@ first `cal_clk` comes on the seventh clock edge after reset release, so the
 last search step lands near cycle 55 and `locked` near cycle 63.
 
 The DAC gives I = I_nom (0.6 + 0.8 (dac + fine/8) / 63) on the main output
-and twice that on the replica output, with I_nom = 71.4 uA at tt (20 uA into
-22 reference units, `survey` in the CI run of 2026-12-20). The DAC steers every unit's current to its output or to a
+and twice that on the replica output, with I_nom = 82.66 uA at tt (20 uA
+into 19 reference units, `survey` in the CI run of 2026-12-20), raised from
+71.4 uA because the drawn line needs 8 to 12% more current. The DAC steers every unit's current to its output or to a
 dump node, so a write settles without a kick on the unit gate line.
 
 ![DAC code from reset release at tt in both ranges](lock_tt.png)
 
-The plot shows the DAC code of `whole` and `whole_slow` at tt in the CI run
-of 2026-12-20, drawn by `doc/plots.py` from the two runs' `whole.dat` and
+The plot shows the DAC code of `whole` and `whole_slow` at tt on the
+extracted line in the CI run of 2026-12-20 (the run that the README's
+results name), drawn by `doc/plots.py` from the two runs' `whole.dat` and
 `whole_slow.dat`; the dotted line marks `locked`. In the fast range the
-search ends at 15 and tracking walks to 17 by cycle 207, because the
-search decided on a replica bias that had not settled.
+search ends at 15 and tracking moves to 14 by cycle 126. In the slow range
+the search ends at 15.
 
 ## Characteristics
 
 The rows of the specification, with their figures and runs, are in the
-results table of the README. The slow range meets its full scale at every
-corner: 3.961, 4.028 and 4.019 ns at tt, ss and ff (`whole_slow` in the CI
-run of 2026-12-20), with settling shown at tt only (62.4 cycles). Its carry
-DNL from clock pin to output is 1.29, 0.79 and 3.20 LSB, and its output edge
-27.1, 34.7 and 24.4 ps. In the slow range the loop locks at codes 24, 63 and
-9, so ss sits at the top of the DAC there.
+results table of the README. On the extracted line the slow range meets its
+full scale at every corner: 3.989, 3.966 and 3.928 ns at tt, ss and ff
+(`whole_slow` in the CI run of 2026-12-20), and settles in 62.5 and 62.4
+cycles at ss and ff. At tt the code-127 delay moved by -0.34% from its
+first window to the end of the run, so no settling figure is shown. Its
+carry DNL from clock pin to output is 1.77, 0.04 and 3.66 LSB, and its
+output edge 27.3, 35.0 and 24.5 ps. The loop locks at codes 15, 58 and 1,
+so ff sits one code from the DAC's bottom in the slow range, and ss, which
+ended at the DAC's top on the schematic, now has 5 codes to spare.
 
 ## Block figures
 
 The line and bias figures below come from the CI run of `signoff run
-signoff/mootrim.toml` on 2026-12-20, and the DAC and hand-over figures from
+signoff/mootrim.toml` on 2026-12-20 on the extracted line, each corner at
+its own lock current, with the schematic figures of commit 92b9158 in
+brackets. The DAC figures do not involve the line and come from
 `signoff sim signoff/mootrim.toml BENCH --corner CORNER` runs of the same
-day, schematic, each corner at its own lock current.
+day on the schematic. The hand-over figures are from the schematic at the
+old lock currents and were not rerun.
 
 | figure | bench | tt_27C_1v80 | ss_n40C_1v62 | ff_105C_1v98 |
 |---|---|---|---|---|
-| lock current per line | `survey` | 61.3 uA | 96.5 uA | 51.1 uA |
-| D0, periods | `line_pulse` | 1.332 | 1.225 | 1.561 |
-| starved-node ramp at code 127 | `line_pulse` | 0.671 ns | 0.507 ns | does not settle |
-| pulses lost at 0.85 times the lock current | `line_pulse` | 8 | 0 | 8 |
-| output duty at 0.85 times | `line_pulse` | no pulse | 50.3% | no pulse |
-| rising and falling full scale | `line_pulse` | 1.855 and 1.699 ns | 1.954 and 1.966 ns | not measured |
-| main line power, code 127 | `line_pulse` | 3.88 mW | 3.16 mW | 5.13 mW |
-| replica bias tau, 16-code step | `bias_filter` | 10.07 ns | 7.27 ns | 12.00 ns |
-| replica residual at t8 | `bias_filter` | 3.5 codes | 1.8 codes | 4.5 codes |
-| bias power | `bias_filter` | 1.16 mW | 1.58 mW | 1.10 mW |
-| main filter tau | `bias_filter` | 1.12 us | 0.20 us | 0.33 us |
+| lock current per line | `survey` | 66.4 uA (61.3) | 108.2 uA (96.5) | 52.8 uA (51.1) |
+| D0, periods | `line_pulse` | 1.821 (1.332) | 1.662 (1.225) | 2.102 (1.561) |
+| starved-node ramp at code 127 | `line_pulse` | not measured (0.671 ns) | 0.545 ns (0.507) | not measured (does not settle) |
+| pulses lost at 0.85 times the lock current | `line_pulse` | 8 (8) | 1 (0) | 8 (8) |
+| pulses lost at the lock current | `line_pulse` | 8 | 0 | 8 |
+| output duty at 0.85 times | `line_pulse` | no pulse (no pulse) | 15.2% (50.3%) | no pulse (no pulse) |
+| rising and falling full scale | `line_pulse` | not measured (1.855 and 1.699 ns) | 1.866 and 1.809 ns (1.954 and 1.966) | not measured |
+| replica bias tau, 16-code step | `bias_filter` | run stopped at 100 ns (10.07 ns) | 7.24 ns (7.27) | 12.38 ns (12.00) |
+| replica residual at t8, 16-code write | `dac_step` | 7.02 codes (6.67) | 5.14 codes (5.78) | 8.85 codes (12.70) |
+| bias power | `bias_filter` | 1.25 mW (1.16) | 1.76 mW (1.58) | 1.14 mW (1.10) |
+| main filter tau | `bias_filter` | 1.02 us (1.12) | 0.19 us (0.20) | 0.33 us (0.33) |
 | hand-over kick on the main gate line | `handover` | -0.49 mV | -0.56 mV | -0.46 mV |
-| main line against replicas | `main_step` | 7.02% short | 2.52% short | no pulses after 315 ns |
+| main line against replicas | `main_step` | time-out (7.02% short) | time-out (2.52% short) | time-out (no pulses after 315 ns) |
 | DAC DNL and INL, no mismatch | `dac_dnl` | 0.0015 and 0.021 LSB | 0.0018 and 0.027 LSB | 0.0015 and 0.022 LSB |
 | sub-step | `dac_dnl` | 0.125 LSB | 0.124 LSB | 0.126 LSB |
 | current change of a move | `dac_dnl` | 0.0013 LSB | 0.0061 LSB | 0.0050 LSB |
 | worst DAC error 8 ns after a write | `dac_settle` | 0.26 LSB | 0.07 LSB | 0.35 LSB |
 
-The unit switch lags its node by 2.98 ps at ss (`stage_units`, `signoff sim`
-on the same unit switch). With 10 mismatch samples `dac_dnl` gave a DAC DNL
-of 0.06 to 0.36 LSB on the 3-bit sub-step build (`--samples 10`, 6 samples
-at ff); it was not rerun with the 4-bit sub-step.
+At tt the first transient of `bias_filter` stopped at 100 ns with
+"timestep too small" on the track source, so its tau there is not
+measured. The bias power and the main filter's tau at tt come from the
+parts of the run before and after that transient. With pulses lost, the
+line's power at code 127 is not a working figure and is left out.
+`main_step` ran past its 30-minute limit on the extracted line at every
+corner and was stopped, so the main line against the replicas has no
+extracted figure.
+
+The unit switch lags its node by 2.98 ps at ss on the schematic
+(`stage_units`, `signoff sim`). With 10 mismatch samples at each corner the
+DAC's DNL reached 0.24, 0.27 and 0.21 LSB at tt, ss and ff against its 0.5 LSB budget (row `dac_dnl`,
+CI run of 2026-12-20).
 
 ## Bias current survey
 
 `benches/survey.py` finds, for each case, the DAC current per line at which
 the replica pair's 128 units equal 2 ns, simulates that current, and fails
-when full scale misses by more than 0.3%. From the `survey` run of
-2026-12-20:
+when full scale misses by more than 0.3%. From the `survey` of the CI run
+of 2026-12-20 on the extracted line, with the schematic's lock current in
+brackets:
 
 | case | current | D0 at that current | lock code | margin |
 |---|---|---|---|---|
-| tt, 27 C, 1.80 V | 61.3 uA | 1.325 T | 20.1 | 20.1 |
-| ss, -40 C, 1.62 V | 96.5 uA | 1.215 T | 59.0 | 4.0 |
-| ff, 105 C, 1.98 V | 51.1 uA | 1.571 T | 8.9 | 8.9 |
-| ff devices, MIM high, 105 C, 1.98 V | 88.2 uA | 1.064 T | 49.8 | 13.2 |
-| ss devices, MIM low, -40 C, 1.62 V | 44.0 uA | 1.733 T | 1.1 | 1.1 |
-| ff, 105 C, 1.62 V | 43.3 uA | 1.645 T | 0.34 | 0.34 |
-| ss, -40 C, 1.98 V | 85.7 uA | 1.111 T | 47.1 | 15.9 |
+| tt, 27 C, 1.80 V | 66.4 uA (61.3) | 1.826 T | 15.8 | 15.8 |
+| ss, -40 C, 1.62 V | 108.2 uA (96.5) | 1.653 T | 55.6 | 7.4 |
+| ff, 105 C, 1.98 V | 52.8 uA (51.1) | 2.190 T | 2.9 | 2.9 |
+| ff devices, MIM high, 105 C, 1.98 V | 90.0 uA (88.2) | 1.488 T | 38.3 | 24.7 |
+| ss devices, MIM low, -40 C, 1.62 V | 51.2 uA (44.0) | 2.345 T | 1.3 | 1.3 |
+| ff, 105 C, 1.62 V | 45.5 uA (43.3) | 2.262 T | -4.1 | -4.1 |
+| ss, -40 C, 1.98 V | 95.5 uA (85.7) | 1.533 T | 43.6 | 19.4 |
 
-The spread of 2.23 over all seven cases leaves no I_nom that keeps 4 codes
-at the specification's corners and 1 code at every crossing: the bounds
-are 71.52 uA from ss and 70.73 uA from ff at 1.62 V, and I_nom is 71.4 uA.
-A DAC span reaching down to about 0.58 I_nom would restore the window.
+The DAC spans 49.8 to 115.9 uA at tt with I_nom at 82.66 uA (19
+reference units). The three signed-off corners alone need I_nom between
+80.18 uA (4 codes at ss) and about 81.2 uA (4 codes at ff), which no whole
+number of reference units gives, so ff keeps 2.9 codes. The crossings
+leave no window at all: ff at 1.62 V locks 4.1 codes below the DAC's
+bottom, and a DAC span reaching down to about 0.55 I_nom would be needed.
 
 ## Linearity
 
@@ -138,39 +162,57 @@ falling, with isolated edges at the DAC code where full scale is nearest
 the line built from the bit weights at all 128 codes and the measured codes
 themselves, both against an endpoint fit. The weights must predict the
 spaced codes within 0.2 LSB. From the nominal runs of the CI run of
-2026-12-20 (the same figures as `signoff sim` that day; the seeded figures
-are in the README's results):
+2026-12-20 on the extracted line, with the schematic figures of commit
+92b9158 in brackets (the seeded figures are in the README's results):
 
 | figure | tt_27C_1v80 | ss_n40C_1v62 | ff_105C_1v98 |
 |---|---|---|---|
-| DNL, worst carry | 0.764 LSB (carry 6, falling) | 0.536 LSB | 1.278 LSB (carry 6, falling) |
-| INL | 1.973 LSB | 1.398 LSB | 2.183 LSB |
-| code 127 against the bit weights | 5.47 LSB | 3.88 LSB | 5.44 LSB |
-| full scale at the chosen DAC code | 2.012 ns | 1.996 ns | 2.066 ns |
-| CPU time | 253 s | 272 s | 299 s |
+| DNL, worst carry | 0.894 LSB, carry 6 rising (0.764) | 0.863 LSB, carry 5 falling (0.536) | 1.329 LSB, carry 6 falling (1.278) |
+| INL | 1.515 LSB (1.973) | 0.981 LSB (1.398) | 1.868 LSB (2.183) |
+| code 127 against the bit weights | 3.62 LSB (5.47) | 2.11 LSB (3.88) | 3.89 LSB (5.44) |
+| DAC code chosen, full scale there | 15, 1.999 ns (2.012 ns) | 54, 1.988 ns (1.996 ns) | 2, 2.036 ns (2.066 ns) |
+| CPU time | 401 s (253 s) | 425 s (272 s) | 402 s (299 s) |
 
-At tt the 128-code sweep (`lin_sweep` as `make lin` runs it, `signoff sim`
-on 2026-12-20, same line and window rule, no mismatch) gave a DNL of 0.810 LSB (code 64, rising) and an INL of 1.963 LSB
-(code 62, falling) in 1055 CPU s. The carry method on the same run read
-0.046 LSB lower in DNL and 0.011 LSB higher in INL. Within one carry class the sweep's DNL
+Over the 10 seeds the DNL reached 0.954, 0.888 and 1.332 LSB at tt, ss and
+ff. The tenth sample at ff stopped with "timestep too small" at 206 ns, in
+the last transient, so the ff figures hold nine samples; the row fails on
+that run as well.
+
+The line alone, fed at the corner's lock current through a bench mirror
+(`line_dnl` in `signoff/line.toml`), gave a DNL of 0.82 to 0.91 LSB over
+10 seeds at tt in the same CI run, and 0.867 and 1.339 LSB without
+mismatch at ss and ff (`signoff sim`, 2026-12-20). Its bench mirror feeds
+the gate-line diode at the bias block's nominal gain, and its full scale
+came out 4 to 14% above 127/128 of the period, so these figures are taken
+at a somewhat lower current than the lock.
+
+At tt on the schematic the 128-code sweep (`lin_sweep` as `make lin` runs
+it, `signoff sim` on 2026-12-20, same window rule, no mismatch) gave a DNL
+of 0.810 LSB (code 64, rising) and an INL of 1.963 LSB (code 62, falling)
+in 1055 CPU s. The carry method on the same run read 0.046 LSB lower in
+DNL and 0.011 LSB higher in INL. Within one carry class the sweep's DNL
 spread by up to 0.3 LSB (class 4: 0.21 LSB at code 16, 0.51 LSB at 48, 80
-and 112), so equal classes do not give equal steps on this line.
+and 112), so equal classes do not give equal steps on this line. The sweep
+was not rerun on the extracted line.
 
 ## Matching
 
-From the CI run of 2026-12-20, 10 seeds at each corner (decision times
-from `signoff sim` runs without mismatch the same day):
+From the CI run of 2026-12-20, 10 seeds at each corner, on the extracted
+line where the bench includes it, with the schematic figures of commit
+92b9158 in brackets (decision times from `signoff sim` runs without
+mismatch on the schematic). The arbiter's bench holds no line, and its
+figures came out exactly as before.
 
 | figure | tt_27C_1v80 | ss_n40C_1v62 | ff_105C_1v98 |
 |---|---|---|---|
-| main line against replicas, mean and sigma (`bias_match`) | 0.16 and 4.28% | -0.07 and 2.94% | 0.83 and 5.22% |
-| replicas' error from unequal long and short lines, mean and sigma | 0.07 and 0.67% | -0.09 and 0.51% | 0.29 and 1.00% |
+| main line against replicas, sigma (`bias_match`) | 3.88% (4.28) | 2.88% (2.94) | 4.53% (5.22) |
+| replicas' error from unequal long and short lines, sigma | 0.60% (0.67) | 0.49% (0.51) | 0.83% (1.00) |
 | arbiter offset, worst sample (`arbiter`) | 4.87 ps | 10.25 ps | 3.74 ps |
 | arbiter decision time, no mismatch | 420 ps | 631 ps | 340 ps |
 
 `bias_match` holds the DAC at the corner's lock code, the main bias with
 its filter bypassed, the replica bias and the three lines, launched as the
-sequencer does. The main line's code-0 delay varies with sigma 3.5% at tt
+sequencer does. On the schematic the main line's code-0 delay varied with sigma 3.5% at tt
 against 1.8% for the short replica, and its code-0 and code-127 delays move
 together, which points at the bias path. With the DAC replaced by ideal
 currents the sigma at tt stayed 4.83% (scratch copy of `bias_match`, 10
@@ -184,10 +226,13 @@ its own, its spacing error reached 11.2 ps at tt in 10 samples (`launch`).
 
 Each block's short bench ran once at four crossings that the
 specification's ranges allow (`make cross`, `benches/cross.toml`, runs of
-2026-12-20). Each crossing carries its own lock current per line, from the
-survey's search: 86.0 uA (ss, -40 C, 1.98 V), 43.5 uA (ff, 105 C, 1.62 V),
+2026-12-20 on the schematic, before the line was drawn). Each crossing
+carried its own lock current per line, from the survey's search on the
+schematic: 86.0 uA (ss, -40 C, 1.98 V), 43.5 uA (ff, 105 C, 1.62 V),
 87.8 uA (ff devices, MIM high, 105 C, 1.98 V) and 44.0 uA (ss devices,
-MIM low, -40 C, 1.62 V).
+MIM low, -40 C, 1.62 V). `benches/cross.toml` now holds the extracted
+line's lock currents (95.5, 45.5, 90.0 and 51.2 uA), and `make cross` was
+not rerun on the extracted line.
 
 | bench | ss, 1.98 V | ff, 1.62 V | ff, MIM high | ss, MIM low |
 |---|---|---|---|---|
@@ -220,8 +265,11 @@ and the NMOS 409 uA with gm 3.41 mS into 127 fF (3.22 V/ns). With a
 channel noise of 4kT gm (gamma = 1, which the kit's PMOS shows, 8.19
 against 8.24 pA/sqrt(Hz)) integrated over the ramp to mid-rail, one stage
 adds 0.32 ps (PMOS) or 0.22 ps (NMOS), and the 16 stages 1.09 ps. The
-bench prints 1.32 ps, within 20%. Most of the difference is the NMOS
-flicker noise, still 13.8 pA/sqrt(Hz) at 100 MHz.
+bench printed 1.32 ps on the schematic, within 20%. Most of the difference
+is the NMOS flicker noise, still 13.8 pA/sqrt(Hz) at 100 MHz. The hand
+check was not repeated on the extracted line, where the bench prints a
+line part of 1.39, 1.00 and 1.68 ps and a total of 8.17, 6.65 and 9.78 ps
+at tt, ss and ff (CI run of 2026-12-20).
 
 ## Layout of the line
 
@@ -271,7 +319,7 @@ against 1.24, and its full scale 7.6% longer (`line_pulse` and `line_dnl`
 through `signoff sim`, with and without `--schematic`, 2026-12-20). Three
 quarters of that is wiring: with every wiring capacitor removed the
 extraction gave 1.40 periods. The lock currents rose accordingly, so I_nom
-was raised to 82.9 uA.
+was raised to 82.7 uA.
 
 `stage_dc` and `stage_units` read device operating points by their
 schematic names and still run on the schematic (`make blocks`), so the unit
@@ -283,36 +331,47 @@ not measured. On the schematic it is 2.98 ps at ss against 3 ps.
 These are open and are listed in `signoff/pending` where a row depends on
 them.
 
-- The fast range does not work at tt and ff. At code 127 each starved node
-  carries the next cell's switching devices and the off units' residual,
-  and at 500 MHz the high pulse shrinks from cell to cell until it is lost
-  (`line_pulse`). The switching devices cannot shrink, because at ss they
-  set the lock current. A restoring buffer after each node, eight cells of
-  16 positions and small low-threshold starving devices were tried and
-  each broke D0 or the ss lock (see the design failures).
+- The fast range does not work. On the extracted line the main line stops
+  passing pulses at code 127 after 203 ns at tt and 171 ns at ff, and at ss
+  the first pulses after reset are lost, so no clock-path figure, power or
+  whole-circuit DNL is measured (`whole`). At code 127 each starved node
+  carries the next cell's switching devices, the off units' residual and
+  about 24 fF of wiring, and at 500 MHz the high pulse shrinks from cell to
+  cell until it is lost (`line_pulse`). On the schematic the switching
+  devices could not shrink, because at ss they set the lock current, and a
+  restoring buffer after each node, eight cells of 16 positions and small
+  low-threshold starving devices each broke D0 or the ss lock (see the
+  design failures).
+- The drawn line is slower than its schematic (see the layout above), so
+  the lock currents rose by 8 to 12% and I_nom by 16%.
 - The replica bias settles with tau 7 to 12 ns against 1.5 ns, so the
-  search decides on a stale bias and ends a few codes low. The starving
-  gates on the two gate lines set it.
-- In the slow range at ss the loop ends at code 63 with the replicas' long
-  minus short at 102.6% of the period (`whole_slow`), so the lock there
-  needs more than the DAC's top. Full scale still came out at 4.029 ns.
-- The units of the line do not add. Code 127 is 3.9 to 5.5 LSB longer
-  than the sum of the seven bit weights, so the INL is 1.97 LSB at tt and
-  2.18 LSB at ff, and the DNL of the top carry 1.28 LSB at ff (`lin`).
-- The main line's bias path differs from the replicas' by 2.9 to 5.2%
-  sigma in full scale over 10 mismatch samples (`bias_match`), far from the
-  0.5% that a trim beyond the specification is planned to reach.
+  search decides on a stale bias and can end a code or two off. The
+  starving gates on the two gate lines set it.
+- In the slow range at ff the loop locks one code above the DAC's bottom
+  (`whole_slow`).
+- The units of the line do not add. Code 127 is 2.1 to 3.9 LSB longer
+  than the sum of the seven bit weights on the extracted line, so the INL
+  is 1.51 LSB at tt and 1.87 LSB at ff, and the DNL of the top carry
+  1.33 LSB at ff (`lin`).
+- The main line's bias path differs from the replicas' by 2.9 to 4.5%
+  sigma in full scale over 10 mismatch samples on the extracted line
+  (`bias_match`), far from the 0.5% that a trim beyond the specification is
+  planned to reach.
 - The arbiter's offset reaches 10.25 ps at ss and 4.87 ps at tt in the
   worst of 10 samples, and the launch alone 11.2 ps at tt (`arbiter`,
   `launch`).
-- At ff with 1.62 V the loop locks 0.34 codes above the DAC's bottom, and
-  at that corner and at ss with 1.62 V and MIM low the line loses pulses
-  at 500 MHz (`survey`, crossed corners below).
+- At ff with 1.62 V the extracted line needs a current 4.1 codes below
+  the DAC's bottom (`survey`). On the schematic, at that corner and at ss
+  with 1.62 V and MIM low, the line lost pulses at 500 MHz (crossed corners
+  below).
+- Two runs on the extracted line stopped with "timestep too small" at a
+  source edge (`bias_filter` at tt, the tenth `lin` sample at ff).
 - An off unit's bottom plate floats, so the delay after a skew-code change
   depends on the code's history for a while.
-- The jitter estimate from `.noise` is 7.1 ps at tt (line 1.3 ps, bias
-  7.0 ps, from 1 to 250 MHz) with 4.7 ps of wander below 1 MHz (`jitter`),
-  far above the 0.5 ps stretch figure. The bias part dominates.
+- The jitter estimate from `.noise` is 8.2 ps at tt on the extracted line
+  (line 1.4 ps, bias 8.0 ps, from 1 to 250 MHz) with 5.4 ps of wander below
+  1 MHz (`jitter`), far above the 0.5 ps stretch figure. The bias part
+  dominates.
 - The DAC's unit groups are written with `m`, and copies made with `m`
   share one mismatch draw, so a group mismatches as one unit does. Its
   mismatch figures are pessimistic by up to the root of the group size.
