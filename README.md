@@ -132,7 +132,7 @@ ss_n40C_1v62, ff_105C_1v98) unless the table says otherwise. The times are
 the wall time of each ngspice run (one thread) in the CI run named above, on
 an 8-core machine where up to eight ran at once; `signoff run
 signoff/line.toml` took about 11 minutes and `signoff run signoff/mootrim.toml`
-about 2 hours 25 minutes. The extracted line made every run that includes it slower
+about 2 hours 35 minutes (136 minutes of rows and 18 of the planted fault). The extracted line made every run that includes it slower
 than on the schematic (the whole-circuit runs by 70 to 80%). A machine with
 two cores needs about three times as long.
 
