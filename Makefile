@@ -7,7 +7,7 @@ LONG      := benches/long.toml
 CORNER    ?= tt_27C_1v80
 CORNERS   := tt_27C_1v80 ss_n40C_1v62 ff_105C_1v98
 
-.PHONY: all sim test pytest signoff blocks cross lin sweep clean
+.PHONY: all sim test pytest signoff blocks cross lin sweep own clean
 
 all: $(COSIM_LIB)
 
@@ -33,11 +33,16 @@ test: pytest signoff
 pytest: all
 	python3 -m pytest -q tests
 
-# Both configurations run even when the first fails.
+# Both configurations run at once, so the line's samples fill the cores that
+# the long whole-circuit runs leave idle. The line's report is printed after
+# the top's, and either failing fails the target.
 signoff: all extracted
+	mkdir -p build
 	status=0; \
-	signoff run $(LINE_CONFIG) || status=1; \
+	signoff run $(LINE_CONFIG) > build/signoff_line.log 2>&1 & line=$$!; \
 	signoff run $(CONFIG) || status=1; \
+	wait $$line || status=1; \
+	cat build/signoff_line.log; \
 	exit $$status
 
 # BLOCK BENCHES
@@ -74,7 +79,14 @@ lin: all extracted
 	signoff sim $(LONG) lin_sweep lin --corner tt_27C_1v80 --samples 0 -j 2
 
 sweep: all extracted
-	signoff sim $(CONFIG) survey --corner tt_27C_1v80
+	signoff sim $(LONG) survey --corner tt_27C_1v80
+
+# The project's rows that are too long for CI, each at its own corners and
+# samples (benches/long.toml).
+OWN_BENCHES := survey main_step bias_match bias_filter arbiter
+
+own: all extracted
+	signoff sim $(LONG) $(OWN_BENCHES) --out build/signoff/own
 
 # LAYOUT
 # Magic draws the line from the kit's device generators; KLayout renders the

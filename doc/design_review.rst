@@ -27,7 +27,8 @@ the status below the table says so.
        benches place all four code windows in one hold interval and fail the
        run if the code moved.
      - ``whole`` and ``whole_slow`` (code per window, error on a move);
-       ``bias_filter``
+       ``bias_filter``; ``model`` (output phase at a fixed code over the
+       temperature ramp)
    * - R2
      - With one period between the DAC write and the next launch, the replica
        bias cannot settle, so the SAR decides on a stale bias and settling
@@ -41,8 +42,9 @@ the status below the table says so.
        the full unit and the first comparison is wrong.
      - high
      - The logic discards the first decision after reset.
-     - logic testbench (``tests/rtl``); ``whole`` and ``whole_slow`` started
-       from the operating point
+     - logic testbench (``tests/rtl``); ``rtl`` (the model bench's loaded
+       first measurement, and an inverted first decision); ``whole`` and
+       ``whole_slow`` started from the operating point
    * - R4
      - At ss, 1.62 V and -40 C, Vtn plus abs(Vtp) nearly equals the supply,
        so a four-device stack has a dead band and the lock may need more than
@@ -91,7 +93,12 @@ Status after the first build
 
 - R1: the main bias filter holds with tau 4.6 us (``bias_filter`` at tt).
   Its hand-over at lock was broken at first and is fixed (see the design
-  failures).
+  failures). On the model, the part of the output phase at code 64 that the
+  loop's code and dither cause moves 0.113, 0.052 and 0.179 LSB peak to peak
+  over the -40 to 105 C ramp at tt, ss and ff (``model``, signoff sim of
+  2026-12-21), within the 0.25 LSB aim; the whole phase moves 15 to 25 LSB,
+  almost all of it the code-0 delay's drift with temperature, which the
+  loop does not hold.
 - R2: still open. The replica bias settles with tau 4 to 9 ns, and
   ``dac_step`` reads a residual of 1.8 to 3.2 codes at the first launch
   after a write. Four times the diode current would meet it but does not fit
@@ -153,7 +160,7 @@ no simulation. Each case below held for the plan.
      - high
      - I_nom is set from the survey so that both crossed combinations (MIM
        high at 1.98 V, MIM low at 1.62 V) also lock inside the DAC.
-     - ``survey`` (``cross_margin``, a row of this project's own);
+     - ``survey`` under ``make own`` (``cross_margin``, a row of this project's own);
        the supply ramp belongs to the model bench, which is pending
    * - S3
      - A whole-circuit run that stops near cycle 90 reports a code wander of
@@ -203,7 +210,7 @@ column gives the present state with the run that shows it. The runs are
        (MOS resistor and a 6 by 6 um MIM) ahead of its own diode, so the gate
        lines stay at low impedance. Filter tau 0.2 to 1.07 us
        (``bias_filter``).
-     - ``main_step`` at three corners (row ``main_replica``);
+     - ``main_step`` at three corners under ``make own`` (row ``main_replica``);
        ``whole_slow``
    * - V3
      - The replica gate lines hold 5 to 6 pF of starving gate, so the
@@ -214,8 +221,8 @@ column gives the present state with the run that shows it. The runs are
        mirror was shortened. Still open: tau is 7.2 to 12 ns
        (``bias_filter``), because every smaller starving device broke D0 or
        the ss lock.
-     - ``bias_filter`` and ``dac_step`` at three corners (rows
-       ``replica_tau``, ``replica_residual``)
+     - ``bias_filter`` (under ``make own``) and ``dac_step`` at three corners
+       (rows ``replica_tau``, ``replica_residual``)
    * - V4
      - The settling figures did not show settling: a code still walking up
        read 182.6 cycles.
@@ -254,14 +261,14 @@ column gives the present state with the run that shows it. The runs are
        against the replicas with 10 seeds: sigma 2.9 to 5.2%, against the
        plan's estimate of 1.6%. Still open; a trim is planned beyond the
        specification.
-     - ``bias_match`` in CI (stretch row ``main_match``)
+     - ``bias_match`` under ``make own`` (stretch row ``main_match``)
    * - V9
      - The lock point could not be told apart from the main line's error.
      - medium
      - ``whole`` and ``whole_slow`` print ``replica_span_pct``, the
        replicas' long minus short in percent of the period, over the
        measurements after the last move.
-     - ``whole``, ``whole_slow``; ``arbiter`` in CI with 10 seeds (row
+     - ``whole``, ``whole_slow``; ``arbiter`` under ``make own`` with 10 seeds (row
        ``arbiter_offset``: 10.25 ps at ss, 4.87 ps at tt, 3.74 ps at ff in
        the worst sample after its input stage was enlarged; the launch's own
        mismatch, 11.2 ps at tt in ``launch``, is listed apart)
@@ -323,7 +330,7 @@ column gives the present state with the run that shows it. The runs are
      - The two replicas share one DAC output and one diode. With 10 seeds
        the replicas' error from unequal long and short lines has a sigma of
        0.51 to 1.00%, and the main line against the replicas 2.9 to 5.2%.
-     - ``bias_match`` in CI (stretch rows ``main_match`` and
+     - ``bias_match`` under ``make own`` (stretch rows ``main_match`` and
        ``replica_match``)
    * - W5
      - A one-step dither leaves the mean current half a step off the

@@ -54,6 +54,33 @@ Move with the count short of its end
    logic testbench catches both wrong variants (46 and 14 failures on
    scratch copies).
 
+Setup time from ``late`` in the stock flow
+   The first flow run missed setup by 4.83 ns at the slow corner: ``late``
+   is valid only 1 ns before the ``cal_clk`` edge at t4, and it passed
+   through the sub-step adder, the carry test and the DAC increment, 15
+   cells and 6.0 ns (``flow``, path from ``late`` to ``dac[4]`` in the
+   flow's final report). The logic now forms both next states from the
+   registers alone and lets ``late`` only select between them, in a module
+   that synthesis keeps. A plain ``mux2`` select still missed by 0.14 ns
+   (0.77 ns from select to output at the slow corner), so the candidates
+   are inverted and each bit maps to ``mux2i``. Setup slack is now
+   +0.19 ns. A yosys equivalence proof shows that every register behaves as
+   before.
+
+Icarus and a function reading module signals
+   An intermediate version read the registers inside the next-state
+   function from module scope. Icarus does not re-evaluate a continuous
+   assignment when a signal read only inside the function changes, so the
+   logic's testbench left 13139 outputs unknown. Every register is now
+   passed to the function as an argument.
+
+Output budget of the logic
+   Flip-flop to output takes 2.25 to 2.31 ns at the slow corner (clock
+   tree, clock-to-Q, output buffer), against the 1.5 ns that a replica tau
+   of 1.5 ns left before t8. The 8 ns from t4 to t8 are now split as
+   2.5 ns for the logic and 5.5 ns for the bias, so the replica tau row is
+   tightened to 1.3 ns.
+
 Measurement code
 ----------------
 
@@ -491,3 +518,62 @@ Inaccurate fast settings
    2.5 times faster but moved line delays by up to 63 ps against a 2 ps
    reference run. The whole-circuit rig uses KLU with trtol 1 and a 100 ps
    step limit (about 4 ps), and ``lin`` uses trtol 0.3 (about 2 ps).
+
+Real-number model
+-----------------
+
+Edges too close in the fit runs
+   With input edges 2.5 ns apart the first tt fit read code 0 as 3831 ps
+   falling and 3937 ps rising against 3951 and 3944 ps at code 1, so bit 0
+   came out four times too heavy. The first edge after the operating point
+   is slow and shrinks the pulse behind it. Each edge now leaves the line
+   before the next one enters.
+
+Bench mirror instead of the bias block
+   Fed through a bench mirror of the nominal ratio of 1.375, the fit put
+   the ss lock at 137 uA, above the DAC's top of 118 uA, and ``track``
+   never rose in the ramp. At the same input current the bias block gives
+   the starving devices 1.11 (tt) and 1.22 (ss) times the current of that
+   mirror. The model's line runs now go through ``mootrim_bias``. The
+   fixed-current mode of ``lin`` (``line_dnl``) still uses the nominal
+   ratio, so it runs the line at about 0.82 to 0.90 of its lock current;
+   this is not corrected yet.
+
+Logic never reset in the ramp
+   With ``rst_n`` starting at 0 there was no falling edge, so Icarus left
+   the flip-flops unknown and Verilator never reset them. ``rst_n`` now
+   starts unknown, and the ramp is built with ``--x-initial-edge``.
+
+CI run time
+-----------
+
+CI over its time limit with the drawn line
+   With the extracted line, ``signoff run signoff/mootrim.toml`` took
+   136 minutes of rows and 18 of the planted fault on 8 cores, and CI was
+   stopped at its 7200 s limit. A whole-circuit run takes 50 to 63 minutes
+   a corner and a ``lin`` sample 5 to 9. The whole-circuit rig costs about
+   16 ms an iteration, three quarters of it in device evaluation (``rusage``
+   of a 40 ns run at tt: 12678 iterations, 287 s, 204 s of load), and the
+   extracted line was only 10% slower than its schematic on the same run.
+   Device bypass (a ``bias_match`` sample: the long replica 21 ps early,
+   and ``lin`` read a DNL of 1.93 LSB), Gear integration (366 s against
+   287 s on the same run) and a 50 ps step limit in ``bias_match`` (0.18
+   and 0.23% moves) were tried and rejected. The survey, ``main_step``,
+   ``bias_match``, ``bias_filter`` and ``arbiter`` rows, each about a
+   whole-circuit run or ten samples a corner, now run under ``make own``,
+   ``signoff/line.toml`` runs beside the top, and ``dac_dnl`` is cheaper
+   (next entry).
+
+gmin stepping in every ``dac_dnl`` point
+   With mismatch on, every point of a DC sweep of the DAC needed dynamic gmin
+   stepping, about 0.2 s a point, so a sample of the 1024-point grid took 4
+   to 7 minutes in CI. A sweep of the supply by 1 mV steps needed it just the
+   same, and with ``MC_MM_SWITCH=0`` it did not, so the cause is the
+   mismatch models under the simulator's compatibility mode, not the large
+   code steps (a Gray-coded sweep needed it as often). Raising ``itl2``,
+   ``abstol``, ``vntol`` or ``reltol`` and adding ``rshunt`` did not remove
+   it. The bench now sweeps every code at the four sub-steps that the moves
+   use and every sub-step at four codes, 320 points instead of 1024, with
+   the same DNL, INL and sub-step extremes on the sample checked
+   (``dac_dnl`` at tt, seed 2), and about 1.5 minutes a sample.
+

@@ -14,30 +14,107 @@ module mootrim_cal (
     localparam logic [1:0] SEARCH  = 2'd1;
     localparam logic [1:0] TRACK   = 2'd2;
 
+    // REGISTERS THAT TAKE THE DECISION
+    typedef struct packed {
+        logic [5:0] dac;
+        logic [3:0] fine;
+        logic [2:0] run;       // agreeing decisions since the last move, held at 7
+        logic       previous;  // last tracking decision
+        logic       track;
+    } decided_t;
+
     logic [1:0] phase;
     logic [5:0] trial;     // one-hot bit under test
-    logic       previous;  // last tracking decision
-    logic [2:0] run;       // agreeing decisions since the last move, held at 7
+    logic       previous;
+    logic [2:0] run;
 
-    logic       agree;
-    logic       held;
-    logic [3:0] counted;
-    logic       up;
-    logic       down;
+    decided_t now;
+    decided_t if_late;
+    decided_t if_early;
+    decided_t chosen;
 
-    // DECISION COUNT
-    assign agree   = (run != 3'd0) && (late == previous);
-    assign counted = late ? ((fine == 4'd15) ? fine : fine + 4'd1)   // sub-step before any move
-                          : ((fine == 4'd0)  ? fine : fine - 4'd1);
+    assign now = {dac, fine, run, previous, track};
 
-    // MOVES
-    // A move needs eight agreeing decisions and the count at its end.
-    // (n, 15) and (n + 1, 7) carry the same current, as do (n, 0) and
-    // (n - 1, 8), so a move never steps the current and any balance can be
-    // dithered on without a second move.
-    assign held = agree && (run == 3'd7);
-    assign up   = held && late && (counted == 4'd15) && (dac != 6'd63);
-    assign down = held && !late && (counted == 4'd0) && (dac != 6'd0);
+    // NEXT STATE FOR ONE DECISION
+    // Every register that it reads is an argument, because Icarus does not
+    // re-evaluate a continuous assignment when a signal read only inside the
+    // function changes.
+    function automatic decided_t decide(input logic decision, input decided_t from,
+                                        input logic [1:0] from_phase, input logic [5:0] from_trial,
+                                        input logic from_locked);
+        decided_t   next;
+        logic       agree;
+        logic       held;
+        logic [3:0] counted;
+        logic       up;
+        logic       down;
+
+        // DECISION COUNT
+        agree   = (from.run != 3'd0) && (decision == from.previous);
+        counted = decision ? ((from.fine == 4'd15) ? from.fine : from.fine + 4'd1)   // sub-step before any move
+                           : ((from.fine == 4'd0)  ? from.fine : from.fine - 4'd1);
+
+        // MOVES
+        // A move needs eight agreeing decisions and the count at its end.
+        // (n, 15) and (n + 1, 7) carry the same current, as do (n, 0) and
+        // (n - 1, 8), so a move never steps the current and any balance can be
+        // dithered on without a second move.
+        held = agree && (from.run == 3'd7);
+        up   = held && decision && (counted == 4'd15) && (from.dac != 6'd63);
+        down = held && !decision && (counted == 4'd0) && (from.dac != 6'd0);
+
+        next = from;
+        case (from_phase)
+
+            // The first decision is ignored because the off units' bottom
+            // plates start at 0 V and load the replicas fully.
+            DISCARD: ;
+
+            // SUCCESSIVE APPROXIMATION
+            // The last step puts the sub-step at 4, half a code above the
+            // result, so tracking starts next to the balance.
+            SEARCH: begin
+                next.dac = (decision ? from.dac : (from.dac & ~from_trial)) | (from_trial >> 1);
+                if (from_trial[0])
+                    next.fine = 4'd4;
+            end
+
+            // TRACKING
+            default: begin
+                next.previous = decision;
+                if (from_locked && decision != from.previous)
+                    next.track = 1'b1;
+
+                if (up) begin
+                    next.dac  = from.dac + 6'd1;
+                    next.fine = 4'd7;
+                    next.run  = 3'd0;
+                end else if (down) begin
+                    next.dac  = from.dac - 6'd1;
+                    next.fine = 4'd8;
+                    next.run  = 3'd0;
+                end else begin
+                    next.fine = counted;
+                    next.run  = agree ? (held ? from.run : from.run + 3'd1) : 3'd1;
+                end
+            end
+
+        endcase
+        decide = next;
+    endfunction
+
+    // DECISION SELECT
+    // late settles about 1 ns before the capturing edge, so both next states
+    // are formed from the registers alone and late only picks one of them.
+    assign if_late  = decide(1'b1, now, phase, trial, locked);
+    assign if_early = decide(1'b0, now, phase, trial, locked);
+
+    mootrim_cal_select #(.WIDTH($bits(now))) select (
+        .late           (late),
+        .late_inverted  (~if_late),
+        .early_inverted (~if_early),
+        .chosen         (chosen)
+    );
 
     // Reset is released while the launch block still holds cal_clk low, so
     // the asynchronous release never races a clock edge.
@@ -52,47 +129,38 @@ module mootrim_cal (
             locked   <= 1'b0;
             track    <= 1'b0;
         end else begin
-            case (phase)
+            {dac, fine, run, previous, track} <= chosen;
 
-                // The first decision is ignored because the off units' bottom
-                // plates start at 0 V and load the replicas fully.
+            case (phase)
                 DISCARD: phase <= SEARCH;
 
-                // SUCCESSIVE APPROXIMATION
-                // The last step puts the sub-step at 4, half a code above the
-                // result, so tracking starts next to the balance.
                 SEARCH: begin
-                    dac   <= (late ? dac : (dac & ~trial)) | (trial >> 1);
                     trial <= trial >> 1;
-                    if (trial[0]) begin
-                        fine  <= 4'd4;
+                    if (trial[0])
                         phase <= TRACK;
-                    end
                 end
 
-                // TRACKING
-                default: begin
-                    locked   <= 1'b1;
-                    previous <= late;
-                    if (locked && late != previous)
-                        track <= 1'b1;
-
-                    if (up) begin
-                        dac  <= dac + 6'd1;
-                        fine <= 4'd7;
-                        run  <= 3'd0;
-                    end else if (down) begin
-                        dac  <= dac - 6'd1;
-                        fine <= 4'd8;
-                        run  <= 3'd0;
-                    end else begin
-                        fine <= counted;
-                        run  <= agree ? (held ? run : run + 3'd1) : 3'd1;
-                    end
-                end
-
+                default: locked <= 1'b1;
             endcase
         end
     end
+
+endmodule
+
+// Decision select, kept as its own module so that synthesis leaves late one gate from the flops.
+(* keep_hierarchy *)
+module mootrim_cal_select #(
+    parameter int WIDTH = 1
+) (
+    input  logic             late,
+    input  logic [WIDTH-1:0] late_inverted,
+    input  logic [WIDTH-1:0] early_inverted,
+    output logic [WIDTH-1:0] chosen
+);
+
+    // The candidates arrive inverted so that every bit maps to an inverting
+    // mux, whose select path at the slow corner is about half as long as a
+    // plain mux's.
+    assign chosen = ~(late ? late_inverted : early_inverted);
 
 endmodule

@@ -7,14 +7,14 @@
 
 * RECEIVER
 xrx clk_in ck vdd vss mootrim_rx
-cck ck vss 30f              $ 200 um: to the main line, both launch flops and the sequencer
+cwck ck vss 30f              $ 200 um: to the main line, both launch flops and the sequencer
 
 * MAIN LINE
 * Its own bias block filters the DAC current once track is high.
 xmain_bias imain track pg_main ng_main vdd_bias vss mootrim_bias
 xmain ck line_out code0 code1 code2 code3 code4 code5 code6 vss range pg_main ng_main
 + vdd_line vdd_bias vss mootrim_line
-cline_out line_out vss 3f   $ 20 um to the driver
+cwline_out line_out vss 3f   $ 20 um to the driver
 
 * REPLICAS
 * The long replica holds all 127 code units and the extra unit, the short one
@@ -26,19 +26,19 @@ xlong long_in long_out vdd_bias vdd_bias vdd_bias vdd_bias vdd_bias vdd_bias vdd
 + range pg_rep ng_rep vdd_rep vdd_bias vss mootrim_line
 xshort short_in short_out vss vss vss vss vss vss vss vss
 + range pg_rep ng_rep vdd_rep vdd_bias vss mootrim_line
-clong_in long_in vss 9f     $ 60 um from the launch flops, equal for both
-cshort_in short_in vss 9f
-clong_out long_out vss 9f   $ 60 um to the arbiter, equal for both
-cshort_out short_out vss 9f
-cpg_rep pg_rep vss 9f       $ 60 um between the two replicas
-cng_rep ng_rep vss 9f
+cwlong_in long_in vss 9f     $ 60 um from the launch flops, equal for both
+cwshort_in short_in vss 9f
+cwlong_out long_out vss 9f   $ 60 um to the arbiter, equal for both
+cwshort_out short_out vss 9f
+cwpg_rep pg_rep vss 9f       $ 60 um between the two replicas
+cwng_rep ng_rep vss 9f
 
 * CALIBRATION LOOP
 xlaunch ck rst_n long_in short_in cal_clk vdd vss mootrim_launch
 xarbiter long_out short_out late vdd vss mootrim_arbiter
 xdac iref dac0 dac1 dac2 dac3 dac4 dac5 fine0 fine1 fine2 fine3 imain irep vdd_bias vss mootrim_dac
-cimain imain vss 12f        $ 80 um to the main line's bias
-cirep irep vss 9f
+cwimain imain vss 12f        $ 80 um to the main line's bias
+cwirep irep vss 9f
 
 * OUTPUT
 xdriver line_out out vdd vss mootrim_driver

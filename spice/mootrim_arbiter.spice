@@ -70,13 +70,13 @@ xmpmb mirror_nb mirror_qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.243
 
 * WIRE LOADS
 * Estimated at 2 fF on each clock and ramp net and 1 fF on each latch output.
-clong_clk long_clk vss 2f
-cshort_clk short_clk vss 2f
-clong_ramp long_ramp vss 2f
-cshort_ramp short_ramp vss 2f
-coutp outp vss 1f
-coutn outn vss 1f
-cmirrorp mirrorp vss 1f
-cmirrorn mirrorn vss 1f
+cwlong_clk long_clk vss 2f
+cwshort_clk short_clk vss 2f
+cwlong_ramp long_ramp vss 2f
+cwshort_ramp short_ramp vss 2f
+cwoutp outp vss 1f
+cwoutn outn vss 1f
+cwmirrorp mirrorp vss 1f
+cwmirrorn mirrorn vss 1f
 
 .ends mootrim_arbiter

@@ -10,6 +10,6 @@ xmp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=2.088 as=2.088 pd=1
 
 * WIRE LOADS
 * Estimated at 1 fF on the internal node.
-cmid mid vss 1f
+cwmid mid vss 1f
 
 .ends mootrim_driver

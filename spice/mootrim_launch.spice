@@ -101,17 +101,17 @@ xbuf_cal qcal cal_clk vdd vss mootrim_launch_buf
 
 * WIRE LOADS
 * Estimated at 1 fF per local net and 5 fF on the clock spine.
-cckl ckl vss 5f
-cckn ckn vss 1f
-cq0 q0 vss 1f
-cq1 q1 vss 1f
-cq2 q2 vss 1f
-cq3 q3 vss 1f
-cq3b q3b vss 1f
-cdlong dlong vss 1f
-cdshort dshort vss 1f
-cqlong qlong vss 1f
-cqshort qshort vss 1f
-crsync rsync vss 2f
+cwckl ckl vss 5f
+cwckn ckn vss 1f
+cwq0 q0 vss 1f
+cwq1 q1 vss 1f
+cwq2 q2 vss 1f
+cwq3 q3 vss 1f
+cwq3b q3b vss 1f
+cwdlong dlong vss 1f
+cwdshort dshort vss 1f
+cwqlong qlong vss 1f
+cwqshort qshort vss 1f
+cwrsync rsync vss 2f
 
 .ends mootrim_launch

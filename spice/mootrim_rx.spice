@@ -18,9 +18,9 @@ xmp4 out n3 vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19
 
 * WIRE LOADS
 * Estimated at 1 fF per internal node and 5 fF on the output spine.
-c1 n1 vss 1f
-c2 n2 vss 1f
-c3 n3 vss 1f
-cout out vss 5f
+cwn1 n1 vss 1f
+cwn2 n2 vss 1f
+cwn3 n3 vss 1f
+cwout out vss 5f
 
 .ends mootrim_rx
