@@ -50,7 +50,7 @@ signoff: all extracted
 # first two read the starving devices' operating points by their schematic
 # names, so they run on the schematic.
 SCHEMATIC_BENCHES := stage_dc stage_units
-BLOCK_BENCHES := bias_filter handover dac_step dac_dnl dac_settle jitter rx launch arbiter driver
+BLOCK_BENCHES := bias_filter handover dac_step dac_dnl dac_steps dac_settle jitter rx launch arbiter driver
 
 blocks: all extracted
 	for corner in $(CORNERS); do \

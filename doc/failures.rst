@@ -562,7 +562,8 @@ CI over its time limit with the drawn line
    ``bias_match``, ``bias_filter`` and ``arbiter`` rows, each about a
    whole-circuit run or ten samples a corner, now run under ``make own``,
    ``signoff/line.toml`` runs beside the top, and ``dac_dnl`` is cheaper
-   (next entry).
+   (next entry). The CI run of commit fd33015 then took 109 minutes, 88 of
+   them rows and 19 the planted faults.
 
 gmin stepping in every ``dac_dnl`` point
    With mismatch on, every point of a DC sweep of the DAC needed dynamic gmin
@@ -572,8 +573,11 @@ gmin stepping in every ``dac_dnl`` point
    mismatch models under the simulator's compatibility mode, not the large
    code steps (a Gray-coded sweep needed it as often). Raising ``itl2``,
    ``abstol``, ``vntol`` or ``reltol`` and adding ``rshunt`` did not remove
-   it. The bench now sweeps every code at the four sub-steps that the moves
-   use and every sub-step at four codes, 320 points instead of 1024, with
-   the same DNL, INL and sub-step extremes on the sample checked
-   (``dac_dnl`` at tt, seed 2), and about 1.5 minutes a sample.
-
+   it. The sweep was first cut to every code at the four sub-steps that the
+   moves use and every sub-step at four codes, 320 points instead of 1024,
+   with the same DNL, INL and sub-step extremes on the sample checked
+   (``dac_dnl`` at tt, seed 2). In the CI run of commit fd33015 the planted
+   DAC fault still took 19 minutes, its 30 samples running two at a time,
+   so the row's bench ``dac_dnl`` now sweeps only the 64 codes that
+   its row reads (about 11 CPU seconds a sample, the same figures at ss),
+   and ``dac_steps`` keeps the 320 points under ``make blocks``.

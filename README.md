@@ -35,15 +35,17 @@ low impedance.
 ## Results
 
 The line is drawn, and every bench that includes it simulates its
-extraction. The figures are from `signoff run signoff/mootrim.toml` and
-`signoff run signoff/line.toml` in a fresh clone on 2026-12-20 (the CI
-command, which ended SIGNOFF OPEN for both: every failing row is on the
-pending list). Each cell gives the extracted figure first and, in brackets,
-the schematic figure of the CI run of commit 92b9158, before the line was
-drawn (estimated wire loads, I_nom 71.4 uA). The other blocks are not
-drawn and keep their estimated wire loads. Rows with mismatch give the
+extraction. The figures are from `.ci/run` in a fresh clone of commit
+fd33015 on 2026-12-21 (`signoff run signoff/line.toml` beside `signoff run
+signoff/mootrim.toml`, which ended SIGNOFF OPEN for both: every failing row
+is on the pending list). Each cell gives the extracted figure first and, in
+brackets, the schematic figure of the CI run of commit 92b9158, before the
+line was drawn (estimated wire loads, I_nom 71.4 uA). The other blocks are
+not drawn and keep their estimated wire loads. Rows with mismatch give the
 worst of 10 seeded samples, or the sigma of the 10 where the row says so.
-The real-number model is not built yet.
+Rows marked *make own* left CI, because CI cannot hold them beside the
+specification's rows on the drawn line; their figures are from the CI run
+of commit 2aa9e43 on 2026-12-20, on the same line.
 
 | row | limit | tt_27C_1v80 | ss_n40C_1v62 | ff_105C_1v98 | status |
 |---|---|---|---|---|---|
@@ -62,20 +64,34 @@ The real-number model is not built yet.
 | INL, fast (LSB) | 1.5 | 1.51 (1.97) | 0.98 (1.40) | 1.87 (2.18) | pending |
 | bit weights against spaced codes, 10 samples (LSB, own row) | 0.2 | 3.91 (5.64) | 2.53 (4.16) | 4.02, nine samples (5.77) | pending |
 | DNL of the drawn line alone, 10 samples at tt (LSB, `signoff/line.toml`) | 0.8 | 0.91 | | | pending |
-| lock at the crossed corners (codes, own row) | at least 1 | -4.1 (0.34) | | | pending |
+| model full scale against the transistors (%) | 2 | 0.091 | 0.133 | 0.252 | met |
+| full-scale error through the -40 to 105 C ramp, model (%) | 2.5 | 0.249 | 0.070 | 0.264 | met |
+| full-scale error through the 1.62 to 1.98 V ramp, model (%, own row) | 2.5 | 0.257 | 0.083 | 9.69 | pending |
+| logic bench around the model, failures | 0, one run | 0 | | | met |
+| unknown output bits after reset in Icarus | 0, one run | 0 | | | met |
+| setup slack, stock flow, slow and fast Liberty, 5% derate (ns) | at least 0, one run | 0.19 | | | met |
+| hold slack, same run (ns) | at least 0, one run | 0.33 | | | met |
+| routing violations, same run | 0, one run | 0 | | | met |
 | jitter at code 127, .noise estimate (ps, stretch) | 0.5 | 8.17 (7.13) | 6.65 (6.00) | 9.78 (8.22) | printed |
-| replica bias tau (ns, own row) | 1.5 | run stopped (10.07) | 7.24 (7.27) | 12.38 (12.00) | pending |
 | replica residual at t8 (codes, own row) | 0.25 | 7.02 (6.67) | 5.14 (5.78) | 8.85 (12.70) | pending |
 | lost pulses at 0.85 times the lock current (own row) | 0 | 8 (8) | 1 (0) | 8 (8) | pending |
 | output duty at 0.85 times the lock current (%, own row) | 45 to 55 | no pulse (no pulse) | 15.2 (50.3) | no pulse (no pulse) | pending |
 | D0 (periods, own row) | 1.3 | 1.821 (1.332) | 1.662 (1.225) | 2.102 (1.561) | pending |
 | starved-node ramp (ns, own row) | 0.6 | no pulse (0.671) | 0.545 (0.507) | no pulse (not settled) | pending |
 | rising against falling full scale (%, own row) | 1 | no pulse (8.79) | 3.07 (0.62) | no pulse (not measured) | pending |
-| main line against replicas (%, own row) | 0.3 | time-out (7.02) | time-out (2.52) | time-out (no pulses) | pending |
 | DAC DNL, 10 samples (LSB, own row) | 0.5 | 0.24 | 0.27 | 0.21 | met |
-| main line against replicas, sigma of 10 samples (%, stretch) | 0.5 | 3.88 (4.28) | 2.88 (2.94) | 4.53 (5.22) | printed |
-| replicas' error from unequal lines, sigma of 10 samples (%, stretch) | 0.5 | 0.60 (0.67) | 0.49 (0.51) | 0.83 (1.00) | printed |
-| arbiter offset, 10 samples (ps, own row) | 4 | 4.87 (4.87) | 10.25 (10.25) | 3.74 (3.74) | pending |
+| lock at the crossed corners (codes, own row, make own) | at least 1 | -4.1 (0.34) | | | pending |
+| replica bias tau (ns, own row, make own) | 1.3 | run stopped (10.07) | 7.24 (7.27) | 12.38 (12.00) | pending |
+| main line against replicas (%, own row, make own) | 0.3 | time-out (7.02) | time-out (2.52) | time-out (no pulses) | pending |
+| main line against replicas, sigma of 10 samples (%, stretch, make own) | 0.5 | 3.88 (4.28) | 2.88 (2.94) | 4.53 (5.22) | printed |
+| replicas' error from unequal lines, sigma of 10 samples (%, stretch, make own) | 0.5 | 0.60 (0.67) | 0.49 (0.51) | 0.83 (1.00) | printed |
+| arbiter offset, 10 samples (ps, own row, make own) | 4 | 4.87 (4.87) | 10.25 (10.25) | 3.74 (3.74) | pending |
+
+The model rows come from the `model` bench in the same CI run, which fits
+the extracted line, the DAC and the bias block at each corner and runs the
+model with the logic in Verilator. The logic and flow rows run once, with no
+transistor corner: the flow times the logic at the kit's ss_n40C_1v60 and
+ff_100C_1v95 Liberty corners in one run.
 
 "No clock" means that the main line passed no measurable clock at code
 127, so the clock-path figures, the power and the carry DNL have no window
@@ -112,45 +128,59 @@ make
 
 `make test` runs the Python and logic tests, draws and extracts the line,
 then runs `signoff run signoff/line.toml` (the drawn line: DRC, LVS,
-extraction and its own linearity row) and `signoff run signoff/mootrim.toml`
-(the whole design). Only a run whose last line is SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that everything that failed is listed in
-`signoff/pending`, which CI prints. `make layout` draws the line
-in Magic and writes its GDS under `build/layout/` and `doc/line_layout.png`,
-and `make extracted` extracts it and merges each transistor's fingers into
+extraction and its own linearity row) beside `signoff run
+signoff/mootrim.toml` (the whole design, the model, the logic bench and the
+stock flow). Only a run whose last line is SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is listed in
+`signoff/pending`, which CI prints. `make layout` draws the line in Magic
+and writes its GDS under `build/layout/` and `doc/line_layout.png`, and
+`make extracted` extracts it and merges each transistor's fingers into
 copies for simulation. `make sim` runs the main job, `whole` at the typical
-corner. `make blocks` runs every block bench at the three
-corners, `make lin` the 128-code sweep beside the carry-class `lin` at tt,
-`make cross` every block's short bench at the crossed corners, and `make
-sweep` the survey. These are too long for CI or read by no row, so their
-results are recorded in the datasheet.
+corner.
+
+Some benches run only under make. `make own` runs the project's rows that CI
+cannot hold beside the specification's rows on the drawn line (the survey's
+crossed corners, `main_step`, `bias_match`, `bias_filter` and `arbiter`,
+from `benches/long.toml`, each at its own corners and samples). `make blocks`
+runs every block bench at the three corners, `make lin` the 128-code sweep
+beside the carry-class `lin` at tt, `make cross` every block's short bench
+at the crossed corners, and `make sweep` the survey alone. Their results are
+recorded in the datasheet with the run that made them.
 
 ## Benches
 
 Every bench runs at the three corners of the specification (tt_27C_1v80,
 ss_n40C_1v62, ff_105C_1v98) unless the table says otherwise. The times are
-the wall time of each ngspice run (one thread) in the CI run named above, on
-an 8-core machine where up to eight ran at once; `signoff run
-signoff/line.toml` took about 11 minutes and `signoff run signoff/mootrim.toml`
-about 2 hours 35 minutes (136 minutes of rows and 18 of the planted fault). The extracted line made every run that includes it slower
-than on the schematic (the whole-circuit runs by 70 to 80%). A machine with
-two cores needs about three times as long.
+the wall time of each run (one ngspice thread, except where noted) in the CI
+run named above, on an 8-core machine where up to eight ran at once, and for
+the first 20 minutes sixteen, while `signoff/line.toml` ran beside the top.
+That CI run took 109 minutes: `signoff run signoff/mootrim.toml` spent 88
+minutes on rows and 19 on the planted faults, most of them on 30 samples of
+the full DAC sweep. A later commit split that sweep into `dac_dnl` (the 64
+codes that its row reads, about 11 CPU seconds a sample) and `dac_steps`, so
+the DAC fault now reruns 30 short samples; `dac_dnl` at ss gave the same
+figures with `signoff sim` on that commit, and the whole of CI was not run
+again on it.
 
 | bench | what it runs | in CI | time |
 |---|---|---|---|
-| `whole` | whole circuit, fast range, logic in d_cosim, 265 periods | yes | 57 to 63 min a corner |
-| `whole_slow` | whole circuit, slow range, 150 periods | yes | 50 to 53 min a corner |
-| `main_step` | main line after a code step against the replica pair | yes | over its 30-minute limit on the extracted line |
-| `line_pulse` | one line at 500 MHz, code 127, 1.0 and 0.85 times the lock current | yes | about 4 min a corner |
-| `bias_filter` | replica bias step and main filter | yes | about 10 min a corner |
-| `dac_step` | DAC write into the three lines, replica residual at t8 | yes | about 5 min a corner |
-| `survey` | replica pair at fixed bias, seven corner combinations | yes, once | about 19 min |
+| `whole` | whole circuit, fast range, logic in d_cosim, 265 periods | yes | 60 to 67 min a corner |
+| `whole_slow` | whole circuit, slow range, 150 periods | yes | 53 to 56 min a corner |
+| `lin` | carry classes, codes 0 and 127 and eight spaced codes at each sample's lock current, 10 seeds and nominal | yes | 6 to 8 CPU min a sample |
+| `model` | DAC, line and bias at the corner and on the temperature and supply axes, fit, and the model with the logic in Verilator through both ramps | yes | about 3 min and 5 CPU min a corner, up to three ngspice processes |
+| `rtl` | logic bench around the model (208 checks) and the reset test, in Icarus | yes, once | seconds |
+| `flow` | stock OpenROAD flow on the logic, sky130hd, slow and fast Liberty | yes, once | about 4.5 min, two threads |
+| `line_pulse` | one line at 500 MHz, code 127, 1.0 and 0.85 times the lock current | yes | 3 to 3.5 min a corner |
+| `dac_step` | DAC write into the three lines, replica residual at t8 | yes | 4.5 to 5 min a corner |
 | `jitter` | `.noise` estimate at code 127 | yes | about 1 min a corner |
-| `lin` | carry classes, codes 0 and 127 and eight spaced codes at each sample's lock current, 10 seeds and nominal | yes | 5 to 9 CPU min a sample, 7 on average |
-| `bias_match` | main line against the replica pair at one DAC code, 10 seeds and nominal | yes | about 2 CPU min a sample |
-| `arbiter` | offset search with the line-output buffers, decision time, 10 seeds and nominal | yes | under 1 CPU min a sample |
-| `dac_dnl` | DAC transfer over every code and sub-step, 10 seeds and nominal | yes | about 1.5 CPU min a sample |
-| `line_dnl` | `lin` on the line alone at the corner's lock current, through a bench mirror (`signoff/line.toml`), 10 seeds at tt | yes | about 3 CPU min a sample |
+| `dac_dnl` | DAC transfer over the 64 codes, 10 seeds | yes | about 11 CPU s a sample |
+| `line_dnl` | `lin` on the line alone at the corner's lock current, through a bench mirror (`signoff/line.toml`), 10 seeds at tt | yes | 8 to 13 min a sample beside the top |
+| `survey` | replica pair at fixed bias, seven corner combinations | no, `make own` | about 19 min |
+| `main_step` | main line after a code step against the replica pair, 800 ns | no, `make own` | over 30 min a corner on the extracted line |
+| `bias_match` | main line against the replica pair at one DAC code, 10 seeds | no, `make own` | about 6 CPU min a sample |
+| `bias_filter` | replica bias step and main filter | no, `make own` | about 10 min a corner |
+| `arbiter` | offset search with the line-output buffers, decision time, 10 seeds | no, `make own` | under 1 CPU min a sample |
+| `dac_steps` | DAC sub-steps and moves at four sub-steps and four codes, output voltage | no, `make blocks` | about 1.5 CPU min a corner |
 | `lin_sweep` | all 128 codes at tt, beside `lin` on the same line | no, `make lin` | about 17 CPU min |
 | `handover` | main bias alone, kick of the filter hand-over when `track` rises | no, `make blocks` | seconds |
 | `stage_dc`, `stage_units`, `dac_settle` | line and DAC budgets (the first two on the schematic) | no, `make blocks` | 0.1 to 5 CPU min a corner |
@@ -163,9 +193,10 @@ two cores needs about three times as long.
 |---|---|
 | `spice/` | one subcircuit a block, and the top `mootrim` |
 | `layout/` | the line's Magic script, its picture and the finger merge |
-| `rtl/` | calibration logic and its d_cosim wrapper |
+| `rtl/` | calibration logic, its d_cosim wrapper and the line's real-number model |
+| `flow/` | OpenROAD-flow-scripts settings and constraints for the logic |
 | `benches/` | ngspice decks and the scripts of the command benches |
 | `mootrim/` | measurement code used by the benches' scripts |
-| `tests/` | pytest tests, the logic testbench and test inputs |
+| `tests/` | pytest tests, the logic testbenches, planted faults and test inputs |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `doc/` | datasheet, design review and design failures |

@@ -22,13 +22,14 @@ Every figure below is marked by its source:
   extracted block runs at the same corner.
 - *RTL* figures come from the calibration logic alone.
 
-Unless a section says otherwise, extracted figures come from the CI run of
-commit 2aa9e43 on 2026-12-20 (`signoff run signoff/mootrim.toml` and
-`signoff run signoff/line.toml` in a fresh clone, both ending SIGNOFF OPEN
-with every failing row on the pending list). A schematic figure in brackets
-comes from the CI run of commit 92b9158, before the line was drawn, with
-I_nom at 71.4 uA. Model and RTL figures come from `signoff sim` runs of
-2026-12-21 on the tree that adds the model, before it was committed.
+Unless a section says otherwise, figures come from the CI run of commit
+fd33015 on 2026-12-21 (`signoff run signoff/mootrim.toml` beside `signoff
+run signoff/line.toml` in a fresh clone, both ending SIGNOFF OPEN with every
+failing row on the pending list). Every extracted figure that both runs
+made is the same in the CI run of commit 2aa9e43 on 2026-12-20, which
+still holds the figures of the rows that now run under `make own`. A
+schematic figure in brackets comes from the CI run of commit 92b9158,
+before the line was drawn, with I_nom at 71.4 uA.
 
 ## Pins
 
@@ -95,7 +96,7 @@ by cycle 126. In the slow range the search ends at 15.
 ## Results
 
 The table holds every row of the specification and the project's own
-rows at the three corners, except the flow's (see the stock flow below).
+rows at the three corners.
 Rows marked *own* are the project's own. Rows marked *make own* now run
 under `make own` (`benches/long.toml`) and no longer in CI, because CI
 cannot hold them beside the specification's rows on the drawn line. They
@@ -120,6 +121,9 @@ keep the figures of the CI run of commit 2aa9e43.
 | full scale through a 1.62 to 1.98 V ramp, error (%, own) | 2.5 | 0.2567 | 0.0834 | 9.6941 | model | missed at ff |
 | logic bench, failures | 0 | 0 | | | RTL | met |
 | unknown output bits after reset | 0 | 0 | | | RTL | met |
+| setup slack, stock flow, slow and fast Liberty, 5% derate (ns) | at least 0, one run | 0.19 | | | RTL, flow | met |
+| hold slack, same run (ns) | at least 0, one run | 0.33 | | | RTL, flow | met |
+| routing violations, same run | 0, one run | 0 | | | RTL, flow | met |
 | jitter at code 127, .noise estimate (ps, stretch) | 0.5 | 8.17 (7.13) | 6.65 (6.00) | 9.78 (8.22) | extracted | printed |
 | bias and DAC power (mW, own) | 1.5, tt only | no clock (1.47) | | | extracted | pending |
 | replicas' long minus short at the final code (% of T) | printed | 100.2 (101.8) | 99.95 (99.9) | not measured (100.2) | extracted | printed |
@@ -193,8 +197,8 @@ at the old lock currents and were not rerun.
 | hand-over kick on the main gate line | `handover` | -0.49 mV | -0.56 mV | -0.46 mV |
 | main line against replicas | `main_step` | time-out (7.02% short) | time-out (2.52% short) | time-out (no pulses after 315 ns) |
 | DAC DNL and INL, no mismatch | `dac_dnl` | 0.0015 and 0.021 LSB | 0.0018 and 0.027 LSB | 0.0015 and 0.022 LSB |
-| sub-step | `dac_dnl` | 0.125 LSB | 0.124 LSB | 0.126 LSB |
-| current change of a move | `dac_dnl` | 0.0013 LSB | 0.0061 LSB | 0.0050 LSB |
+| sub-step | `dac_steps` | 0.125 LSB | 0.124 LSB | 0.126 LSB |
+| current change of a move | `dac_steps` | 0.0013 LSB | 0.0061 LSB | 0.0050 LSB |
 | worst DAC error 8 ns after a write | `dac_settle` | 0.26 LSB | 0.07 LSB | 0.35 LSB |
 
 At tt the first transient of `bias_filter` stopped at 100 ns with
@@ -409,8 +413,8 @@ back, and 1.62 to 1.98 V and back, each over 65536 decisions one way
 (1.05 ms at 500 MHz, 138 C/ms and 0.34 V/ms). The main line follows the
 filtered DAC current once `track` is high, with the 200 ns tau that
 `bias_filter` measured at ss, the shortest of the three corners. The
-figures below come from `signoff sim signoff/mootrim.toml model --corner
-CORNER` runs of 2026-12-21.
+figures below come from the `model` bench in the CI run of commit fd33015,
+whose figures equal those of the `signoff sim` runs made before it.
 
 | figure | tt_27C_1v80 | ss_n40C_1v62 | ff_105C_1v98 |
 |---|---|---|---|
@@ -424,7 +428,7 @@ CORNER` runs of 2026-12-21.
 | output phase at code 64, held at the corner, peak to peak (LSB) | 0.017 | 0.0067 | 0.032 |
 | output phase at code 64 through the temperature ramp, peak to peak (LSB) | 18.96 | 15.13 | 24.94 |
 | code 64 minus code 0 through the temperature ramp, peak to peak (LSB) | 0.113 | 0.052 | 0.179 |
-| CPU time of the bench (s) | 327 | 344 | 323 |
+| CPU time of the bench (s) | 282 | 289 | 311 |
 
 The supply ramp fails at ff. At 105 C and 1.62 V the lock falls below DAC
 code 0, as in the crossed corners above, so the code sits at 0 for 92% of
@@ -476,8 +480,20 @@ it (two failures each).
 ## Stock flow
 
 The calibration logic goes through the PDK's stock OpenROAD flow on
-sky130hd (`flow`) at the slow and fast corners with a 5% derate, and its
-setup slack, hold slack and routing violations come from the CI run.
+sky130hd (`flow`, settings in `flow/`), timed at the ss_n40C_1v60 and
+ff_100C_1v95 Liberty corners with a 5% derate. `cal_clk` runs at 16 ns.
+`late` arrives 15 ns after the previous edge at the latest (t1 plus 2.5
+periods of D0 and arbiter), so the logic forms both next states from its
+registers and `late` only selects between them through inverting muxes.
+The outputs get 2.5 ns from the clock edge, so that the replica bias has
+5.5 ns to settle before t8 (row `replica_tau`, 1.3 ns).
+
+| figure | CI run of commit fd33015 |
+|---|---|
+| worst setup slack (ns) | 0.19 (slow corner, `dac[5]` output) |
+| worst hold slack (ns) | 0.33 (fast corner) |
+| routing violations | 0 |
+| run time | about 4.5 min, two threads |
 
 ## Layout of the line
 
