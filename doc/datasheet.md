@@ -197,8 +197,8 @@ at the old lock currents and were not rerun.
 | hand-over kick on the main gate line | `handover` | -0.49 mV | -0.56 mV | -0.46 mV |
 | main line against replicas | `main_step` | time-out (7.02% short) | time-out (2.52% short) | time-out (no pulses after 315 ns) |
 | DAC DNL and INL, no mismatch | `dac_dnl` | 0.0015 and 0.021 LSB | 0.0018 and 0.027 LSB | 0.0015 and 0.022 LSB |
-| sub-step | `dac_steps` | 0.125 LSB | 0.124 LSB | 0.126 LSB |
-| current change of a move | `dac_steps` | 0.0013 LSB | 0.0061 LSB | 0.0050 LSB |
+| sub-step | `dac_dnl`, full grid before the split into `dac_steps` | 0.125 LSB | 0.124 LSB | 0.126 LSB |
+| current change of a move | `dac_dnl`, full grid before the split into `dac_steps` | 0.0013 LSB | 0.0061 LSB | 0.0050 LSB |
 | worst DAC error 8 ns after a write | `dac_settle` | 0.26 LSB | 0.07 LSB | 0.35 LSB |
 
 At tt the first transient of `bias_filter` stopped at 100 ns with
