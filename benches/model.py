@@ -108,14 +108,14 @@ def timing(windows, slowness):
     return np.array(changes), np.array(edges), start
 
 
-def line_deck(env, session):
-    """One schedule of codes, simulated once for every run of the session.
+def line_deck(env, batch):
+    """One schedule of codes, simulated once for every run of the batch.
 
     Each run sets the supply, the bias current and the temperature, so the
     models and the netlist are read once.
     """
-    windows = session["windows"]
-    changes, edges, stop = timing(windows, session["slowness"])
+    windows = batch["windows"]
+    changes, edges, stop = timing(windows, batch["slowness"])
     lines = [
         "mootrim model line runs",
         f".include {env['header']}",
@@ -187,7 +187,7 @@ def line_deck(env, session):
     # corrected once, so the bias block takes the wanted current within
     # about 0.1%. The current taken during the run is what the fit uses, and
     # it is cleared first because a failed meas keeps its old value.
-    for index, run in enumerate(session["runs"]):
+    for index, run in enumerate(batch["runs"]):
         lines += [
             f"alterparam level = {run['vdd']}",
             f"alterparam bias = {run['current']:.6e}",
@@ -253,12 +253,12 @@ def window_delays(delays, windows):
     return result
 
 
-def line_session(env, session):
-    text, changes, count = line_deck(env, session)
-    simulate(env["folder"], session["name"] + ".sp", text)
-    found = lin.figures((env["folder"] / (session["name"] + ".log")).read_text())
+def line_batch(env, batch):
+    text, changes, count = line_deck(env, batch)
+    simulate(env["folder"], batch["name"] + ".sp", text)
+    found = lin.figures((env["folder"] / (batch["name"] + ".log")).read_text())
     points, currents = [], {}
-    for index, run in enumerate(session["runs"]):
+    for index, run in enumerate(batch["runs"]):
         taken = found.get(f"current{index}")
         if taken is None or not abs(taken / run["current"] - 1) < CURRENT_TOLERANCE:
             raise RuntimeError(f"{run['name']} took {taken} A against {run['current']:.4g} A")
@@ -266,17 +266,17 @@ def line_session(env, session):
         data = read_columns(env["folder"] / (run["name"] + ".txt"), 2)
         delays = edge_delays(data[:, 0], data[:, 1], data[:, 3], run["vdd"] / 2, changes, count)
         points += [model.Delay(code, extra, slow, taken, run["temp"], run["vdd"], value)
-                   for (code, extra, slow), value in window_delays(delays, session["windows"])]
+                   for (code, extra, slow), value in window_delays(delays, batch["windows"])]
     return points, currents
 
 
-def session(name, plan, runs, lock):
-    """A session's windows and its slowest run's delay scale."""
+def make_batch(name, plan, runs, lock):
+    """A batch's windows and its slowest run's delay scale."""
     slowness = max(lock / run["current"] * (AWAY if run["away"] else 1.0) for run in runs)
     return {"name": name, "windows": windows_of(plan), "runs": runs, "slowness": slowness}
 
 
-def line_sessions(env):
+def line_batches(env):
     """The reference codes, the corner's other currents with the temperature axis, and the supply axis."""
     temp, vdd, lock = env["temp"], env["vdd"], env["lock_current"]
 
@@ -290,9 +290,9 @@ def line_sessions(env):
                  for other in TEMPERATURES if other != temp for factor in AXIS_FACTORS]
     supplies = [run(f"line_{other:g}V_{factor:g}", temp, other, factor)
                 for other in SUPPLIES if other != vdd for factor in AXIS_FACTORS]
-    return [session("line_codes", CHAIN + SPACED + SLOW, reference, lock),
-            session("line_temperature", SHORT, currents, lock),
-            session("line_supply", SHORT, supplies, lock)]
+    return [make_batch("line_codes", CHAIN + SPACED + SLOW, reference, lock),
+            make_batch("line_temperature", SHORT, currents, lock),
+            make_batch("line_supply", SHORT, supplies, lock)]
 
 
 # DAC RUN
@@ -656,16 +656,16 @@ def main():
     lin.load_cell(folder)
 
     # BLOCK SIMULATIONS
-    sessions = line_sessions(env)
+    batches = line_batches(env)
     with ThreadPoolExecutor(PROCESSES) as pool:
         dac_job = pool.submit(simulate, folder, "dac.sp", dac_deck(env, env["temp"], env["vdd"]))
-        line_jobs = [pool.submit(line_session, env, item) for item in sessions]
+        line_jobs = [pool.submit(line_batch, env, item) for item in batches]
         dac_job.result()
         points, currents = [], {}
         for job in line_jobs:
-            session_points, session_currents = job.result()
-            points += session_points
-            currents.update(session_currents)
+            batch_points, batch_currents = job.result()
+            points += batch_points
+            currents.update(batch_currents)
     dac_rows = dac_points(folder, env["temp"], env["vdd"])
 
     # FIT
@@ -684,7 +684,7 @@ def main():
     if "lock_current" not in found or not found["lock_current"] > 0:
         raise RuntimeError("the DAC run at the lock level printed no current")
     lock_current = found["lock_current"]
-    check, taken = line_session(env, {"name": "line_lock", "windows": windows_of([(0, 0, 0), (127, 0, 0)]),
+    check, taken = line_batch(env, {"name": "line_lock", "windows": windows_of([(0, 0, 0), (127, 0, 0)]),
                                "slowness": env["lock_current"] / lock_current,
                                "runs": [{"name": "line_lock", "temp": env["temp"], "vdd": env["vdd"],
                                          "current": lock_current, "away": False}]})
