@@ -295,6 +295,12 @@ column gives the present state with the run that shows it. The runs are
        and this table names only runs that were made. The lock plot of
        ``doc/plots.py`` is committed and names its runs.
      - reading the README, datasheet and this table
+   * - V13
+     - Slow-range settling was read where ``locked`` rose, but at tt and ff
+       full scale leaves its 2% band after cycle 80, until ``track`` rises.
+     - high
+     - Open; the README and datasheet say it fails.
+     - nothing yet (pending ``settle_slow``)
    * - W1
      - With a 0.6 mW bias the replica tau stays at 2.8 to 6.8 ns.
      - high

@@ -1,10 +1,12 @@
 # mootrim
 
 mootrim is a calibrated lane-deskew delay line for SKY130. A 7-bit skew code
-delays one lane clock in steps of one 128th of the clock's own period, and an
-on-chip loop holds that step in picoseconds over -40 to 105 C and 1.62 to
-1.98 V: 15.625 ps in the fast range (500 MHz) and 31.25 ps in the slow range
-(250 MHz). The whole circuit is hand-written ngspice SPICE on the PDK's
+delays one lane clock in steps of one 128th of the clock's own period:
+15.625 ps in the fast range (500 MHz) and 31.25 ps in the slow range
+(250 MHz). In the slow range an on-chip loop holds the step at the three
+sign-off corners. With fast devices at 105 C and 1.62 V its lock falls below
+the DAC's range, and the fast range passes no clock on the drawn line yet.
+The whole circuit is hand-written ngspice SPICE on the PDK's
 devices, and the calibration logic is SystemVerilog that runs inside ngspice
 through d_cosim and Verilator.
 
@@ -59,7 +61,7 @@ of commit 2aa9e43 on 2026-12-20, on the same line.
 | bias and DAC power (mW, own row) | 1.5, tt only | no clock (1.47) | | | pending |
 | replicas' long minus short at the final code (% of T) | printed | 100.2 (101.8) | 99.95 (99.9) | not measured (100.2) | printed |
 | full scale, slow (ns) | 3.889 to 4.048 | 3.989 (3.961) | 3.966 (4.028) | 3.928 (4.019) | met |
-| settling, slow (cycles) | 80 | not shown (62.4) | 62.5 (not shown) | 62.4 (not shown) | pending |
+| settling, slow (cycles) | 80 | fails | 62.5 (not shown) | fails | pending |
 | DNL, fast, 10 samples (LSB) | 0.8 | 0.95 (0.85) | 0.89 (0.63) | 1.33, tenth sample failed (1.38) | pending |
 | INL, fast (LSB) | 1.5 | 1.51 (1.97) | 0.98 (1.40) | 1.87 (2.18) | pending |
 | bit weights against spaced codes, 10 samples (LSB, own row) | 0.2 | 3.91 (5.64) | 2.53 (4.16) | 4.02, nine samples (5.77) | pending |
@@ -101,9 +103,11 @@ the rig's marker never reaches the output (`whole`). The lock margin and
 code wander come from the loop, which locks at every corner.
 
 The slow range locks and meets its full scale at every corner on the
-extracted line, and settles within 63 cycles at ss and ff; at tt the
-code-127 delay still moved by 0.34% over the run, so no settling figure is
-shown. The fast range does not work. The drawn line is slower than its
+extracted line. It settles within 63 cycles at ss and fails at tt and ff:
+there the search ends below the balance, and `track` rises only at the
+first reversal, well after cycle 80; until then each DAC write moves the
+main line's full scale for a few edges, and the sub-step carry takes it out
+of its 2% band. The fast range does not work. The drawn line is slower than its
 schematic, because each node carries about 24 fF of wiring against the
 5 fF estimate, and its D0 at the lock current is 1.83 periods at tt, 1.65
 at ss and 2.19 at ff (`survey`). At 500 MHz and code 127 the main line then

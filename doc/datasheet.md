@@ -7,9 +7,12 @@ share one design. The main line takes the skew code, and two replicas,
 launched one period apart, hold 128 units and none and share one bias. A
 StrongARM arbiter compares their arrivals every eight periods, and the
 calibration logic sets a 6-bit current DAC and a 4-bit sub-step below it so
-that 128 units equal one period. Full scale (code 127 minus code 0) is then
-127/128 of the period at any temperature and supply. The main line has its
-own bias block, which low-passes its DAC current once the loop dithers.
+that 128 units equal one period, and full scale (code 127 minus code 0)
+127/128 of it. In the slow range the loop holds the step at the three
+sign-off corners. With fast devices at 105 C and 1.62 V its lock falls below
+the DAC's range, and the fast range passes no clock on the drawn line yet.
+The main line has its own bias block, which low-passes its DAC current once
+the loop dithers.
 
 Every figure below is marked by its source:
 
@@ -77,7 +80,9 @@ at 0 V and load the replicas fully. A move leaves `8 dac + fine` unchanged,
 so the DAC current is continuous and the loop dithers on `fine0` wherever
 the balance lies. The first `cal_clk` comes on the seventh clock edge after
 reset release, so the last search step lands near cycle 55 and `locked`
-near cycle 63.
+near cycle 63. `locked` marks the end of the search, not a settled line:
+until `track` rises, each DAC write reaches the main line's gate lines
+unfiltered, and full scale can still leave its band.
 
 The DAC gives I = I_nom (0.6 + 0.8 (dac + fine/8) / 63) on the main output
 and twice that on the replica output. I_nom is 82.66 uA at tt (20 uA into
@@ -112,7 +117,7 @@ keep the figures of the CI run of commit 2aa9e43.
 | lock margin (codes) | at least 1 | 14 (17) | 8 (5) | 2 (7) | extracted | met |
 | code wander after lock (codes) | 1 | 1 (2) | 1 (1) | 1 (0) | extracted | met |
 | full scale, slow (ns) | 3.889 to 4.048 | 3.989 (3.961) | 3.966 (4.028) | 3.928 (4.019) | extracted | met |
-| settling, slow (cycles) | 80 | not shown (62.4) | 62.5 (not shown) | 62.4 (not shown) | extracted | pending |
+| settling, slow (cycles) | 80 | fails | 62.5 (not shown) | fails | extracted | pending |
 | DNL, fast, 10 samples (LSB) | 0.8 | 0.95 (0.85) | 0.89 (0.63) | 1.33, tenth sample failed (1.38) | extracted | pending |
 | INL, fast (LSB) | 1.5 | 1.51 (1.97) | 0.98 (1.40) | 1.87 (2.18) | extracted | pending |
 | DNL of the drawn line alone, 10 samples (LSB, `signoff/line.toml`) | 0.8, tt only | 0.91 | | | extracted | pending |
@@ -157,9 +162,11 @@ the rig's marker never reaches the output (`whole`). The lock margin and
 code wander come from the loop, which locks at every corner.
 
 The slow range locks and meets its full scale at every corner on the
-extracted line, and settles within 63 cycles at ss and ff. At tt the
-code-127 delay moved by -0.34% from its first window to the end of the
-run, so no settling figure is shown. Its carry DNL from clock pin to output
+extracted line. It settles within 63 cycles at ss and fails at tt and ff:
+there the search ends below the balance, and `track` rises only at the
+first reversal, well after cycle 80; until then each DAC write moves the
+main line's full scale for a few edges, and the sub-step carry takes it out
+of its 2% band. Its carry DNL from clock pin to output
 is 1.77, 0.04 and 3.66 LSB at tt, ss and ff, and its output edge 27.3,
 35.0 and 24.5 ps. The loop locks at codes 15, 58 and 1, so ff sits one code
 from the DAC's bottom in the slow range, and ss, which ended at the DAC's
