@@ -354,8 +354,8 @@ failure at tt and ff). The survey's own crossed cases put ff with 1.62 V
 
 `jitter` is a `.noise` estimate at code 127 and the lock current,
 integrated from 1 MHz to 250 MHz, with the wander below 1 MHz printed
-apart. Its line part was checked by hand at tt from cell 8's operating
-point at the crossing of its output (`--schematic` transient): the
+apart. A hand estimate of its line part at tt starts from cell 8's
+operating point at the crossing of its output (`--schematic` transient): the
 starving PMOS carries 314 uA with gm 3.71 mS into 115 fF (ramp 2.74 V/ns),
 and the NMOS 409 uA with gm 3.41 mS into 127 fF (3.22 V/ns). With a
 channel noise of 4kT gm (gamma = 1, which the kit's PMOS shows, 8.19
