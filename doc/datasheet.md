@@ -162,8 +162,9 @@ the rig's marker never reaches the output (`whole`). The lock margin and
 code wander come from the loop, which locks at every corner.
 
 The slow range locks and meets its full scale at every corner on the
-extracted line. It settles within 63 cycles at ss and fails at tt and ff:
-there the search ends below the balance, and `track` rises only at the
+extracted line. It settles within 63 cycles at ss and fails at tt and ff
+(whole-circuit runs on the extracted line carried on to 680 ns): there the
+search ends below the balance, and `track` rises only at the
 first reversal, well after cycle 80; until then each DAC write moves the
 main line's full scale for a few edges, and the sub-step carry takes it out
 of its 2% band. Its carry DNL from clock pin to output
